@@ -1,0 +1,111 @@
+The 6T bitcell
+==============
+
+``lw_bitcell`` is a classic six-transistor cell. The left inverter (PDL, PUL) drives Q and the right
+inverter (PDR, PUR) drives QB, each from the other's output. Two access devices, PGL and PGR, join Q
+and QB to BL and BLB while WL is high. We draw it in the kit's ordinary logic rules, without any
+SRAM rule relief, with our own drawer in ``lapwing/cells/bitcell.py``. The schematic comes from
+``lapwing/netlist/templates/lw_bitcell.spice.j2`` with the same port names.
+
+Floorplan
+---------
+
+The cell mirrors about its vertical centre line, except for the cross-coupling. From the bottom
+edge up it holds:
+
+* a substrate tap row centred on the bottom edge, under the met1 VSS rail,
+* the bitline contacts of the two access devices, which hang below their storage nodes,
+* the word line, one straight poly line across the cell, with a poly contact on each side edge,
+* the n-diffusion row with PDL and PDR, their sources at the side edges,
+* the gap, where two horizontal poly branches at different heights cross-couple the inverters
+  (the branch of PDL's gate reaches QB, the branch of PDR's gate reaches Q),
+* the p-diffusion row with PUL and PUR in the n-well,
+* an n-well tap row centred on the top edge, under the met1 VDD rail.
+
+Because the two poly branches sit at different heights, the two local-interconnect paths from Q
+and QB never cross, and only li1 is needed inside the cell. The bitlines run vertically on met2, the
+rails horizontally on met1. Everything on a cell edge (tap rows, sources, word-line contacts) is
+centred on that edge, so a neighbour mirrored across it lands its own copy on the same shapes.
+
+The tiling pitch is the cell's ``boundary`` box. At the present sizes it is 1.84 um by 3.96 um,
+7.29 um2. The width is set by the two drain regions of the n row with a diffusion space between
+them, and the height mainly by the n row (PD width), the two branch rows with their poly contact
+spacings to n and p diffusion, and the tap rows. A wider PD makes the cell taller by the same
+amount. The area figure is the bounding box of everything drawn, including the halves of the
+shared taps, wells and implants that extend past the pitch, so it is conservative.
+
+Ports
+-----
+
+=========  ==============================  ==========================================
+Port       Layer                           Use
+=========  ==============================  ==========================================
+BL, BLB    met2, vertical                  bitlines
+WL         li1 pad on the word-line poly   word line
+Q, QB      li1                             storage nodes, for benches to force and probe
+VDD        met1 rail on the top edge       supply and n-well tie
+VSS        met1 rail on the bottom edge    ground and substrate tie
+=========  ==============================  ==========================================
+
+Sizes
+-----
+
+The sizes come from ``lapwing/sizing/points_sky130.py``. Until the optimiser writes that module they
+are the starting point of the plan's schematic probes: PD 0.84/0.15, PU 0.42/0.15 and PG 0.42/0.15
+(W/L in um). PD is twice the kit's smallest width, so a halved PD is still a legal device.
+
+The hold bench
+--------------
+
+``benches/hold.spice`` holds WL low and both bitlines at VDD. It forces Q with a swept source while
+QB is read, then forces QB while Q is read, and writes both curves. The post script
+``benches/hold_post.py`` takes the largest square inscribed in each lobe of the butterfly and prints
+the smaller one as ``snm_mv``. The same deck then finds the operating point of each stored state,
+set by ``.nodeset``, and the post script prints the larger current drawn from VDD, BL and BLB as
+``leakage_pa``. It fails the run unless both states hold levels that differ by at least 0.9 VDD and
+are opposite, because a symmetric cell left alone settles at its metastable point.
+
+The forcing sources sit behind resistors that are 1e15 ohm until a sweep closes one of them to
+1 milliohm. We set the states with ``.nodeset`` and ``reset`` rather than by releasing a forcing
+resistor inside a sweep, because under the ``hsa`` compatibility mode that signoff gives ngspice
+for this kit the released point falls to the metastable solution.
+
+The deck lowers gmin to 1e-15 S. At the default 1e-12 S, the shunt across each reverse-biased
+junction adds about 0.6 pA at 0.6 V, which was 3.0 of the 6.9 pA that the deck printed at tt.
+
+Results
+-------
+
+All figures below are from ``signoff run signoff/lapwing_sky130.toml`` on the Magic-extracted
+layout, at the commit that added this note.
+
+==========================================  ==========  ==================  ===========
+Row                                         Worst       Where               Limit
+==========================================  ==========  ==================  ===========
+hold SNM at 1.8 V                           630.7 mV    sf hot              >= 250 mV
+hold SNM at 0.6 V, mean - 3 sigma           174.2 mV    tt, 40 samples      >= 50 mV
+hold SNM at 0.6 V, every corner             104.5 mV    fs hot              >= 50 mV
+standby leakage at 0.6 V, every sample      10.2 pA     tt, sample 7        <= 200 pA
+standby leakage at 0.6 V, ff hot            4943 pA     stretch row
+standby leakage at 0.6 V, fs hot            9696 pA     stretch row
+cell area (bounding box)                    11.78 um2                       <= 16 um2
+==========================================  ==========  ==================  ===========
+
+At 0.6 V the skew corner with slow n and fast p devices (fs on this kit) is the weakest for hold, and
+also the leakiest, since the off pull-up carries most of the standby current. That is why the
+configuration adds a stretch row at fs hot beside the ff hot one.
+
+Second sources
+--------------
+
+Each figure of the hold bench is compared once with an independent source in
+``tests/test_butterfly.py`` and ``tests/test_hold_second_sources.py``:
+
+* Piecewise-linear inverter curves, whose largest squares follow in closed form, give the butterfly
+  code's lobes to within 1e-9 V.
+* A second ngspice deck, ``tests/cases/seevinck_snm.spice``, uses Seevinck's rotated axes at tt,
+  27 C on the schematic. It agrees with the hold figure to 0.03 mV at 1.8 V (704.9 mV) and at 0.6 V
+  (217.1 mV), and on each lobe of a cell whose PDR is cut to 0.42 um, which makes the lobes differ.
+* The off currents of PUL, PDR and PGL simulated alone at the held biases sum to 3.90 pA at 0.6 V,
+  tt, against the cell's 3.92 pA. The difference is the junction leakage of PGR, whose source and
+  drain both sit at VDD.

@@ -1,0 +1,40 @@
+"""Kit objects: everything that differs between the PDKs, so generators never name a layer or a rule value."""
+
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    supply: float
+    retention: float
+    nfet: str
+    pfet: str
+    min_width: float
+    min_length: float
+    grid: float
+    layers: dict
+    rules: dict
+    device_format: str
+    skews: dict = field(default_factory=dict)
+
+    def nm(self, rule):
+        """A rule value in database units (1 nm)."""
+        return round(self.rules[rule] * 1000)
+
+    def device(self, name, kind, drain, gate, source, bulk, width, length):
+        model = {"n": self.nfet, "p": self.pfet}[kind]
+        return self.device_format.format(name=name, model=model, d=drain, g=gate, s=source, b=bulk,
+                                         w=_number(width), l=_number(length))
+
+
+def _number(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def kit(name):
+    from . import sky130
+    known = {sky130.KIT.name: sky130.KIT}
+    if name not in known:
+        raise KeyError(f"unknown kit '{name}'; known kits: {', '.join(sorted(known))}")
+    return known[name]

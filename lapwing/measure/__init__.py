@@ -1,0 +1,5 @@
+"""Figures measured from simulator output: butterfly SNM, standby leakage."""
+
+
+class MeasureError(ValueError):
+    """Simulator output that cannot give a trustworthy figure."""

@@ -1,0 +1,135 @@
+"""Static noise margin from the butterfly of two forced transfer curves.
+
+The Q-forced curve gives QB against Q and the QB-forced curve gives Q against QB. Drawn in the
+(Q, QB) plane they close two lobes, one around each stored state. The largest axis-aligned square
+in a lobe has two opposite corners on the two curves, on one line of slope +1. Each monotone
+decreasing curve crosses such a line once, the side of the square on that line is the distance in
+Q between the two crossings, and with linear interpolation between samples the longest side lies on
+a line through a sample of either curve, so we evaluate exactly those lines.
+"""
+
+from bisect import bisect_left
+from dataclasses import dataclass
+from typing import Optional
+
+from . import MeasureError
+
+# Limits as fractions of VDD
+STEP_LIMIT = 0.02
+SWEEP_TOLERANCE = 0.001
+
+# A read node may rise by this fraction of VDD over the sweep and still count as decreasing. At
+# the default reltol of 1e-3 ngspice takes a DC point as converged within about 0.6 mV at 0.6 V,
+# which shows as small steps up on the flat part of a curve. A fold or a swapped column is far larger.
+RISE_LIMIT = 0.002
+
+
+@dataclass(frozen=True)
+class Transfer:
+    sweep: tuple
+    forced: tuple
+    read: tuple
+
+
+@dataclass(frozen=True)
+class Lobe:
+    side: float
+    q: Optional[float] = None
+    qb: Optional[float] = None
+
+
+@dataclass(frozen=True)
+class Butterfly:
+    q_low: Lobe
+    q_high: Lobe
+
+    @property
+    def snm(self):
+        return min(self.q_low.side, self.q_high.side)
+
+    @property
+    def worst(self):
+        return "q_low" if self.q_low.side <= self.q_high.side else "q_high"
+
+
+def transfer(sweep, forced, read):
+    return Transfer(tuple(sweep), tuple(forced), tuple(read))
+
+
+def check(name, curve, vdd):
+    points = len(curve.sweep)
+    if points < 2:
+        raise MeasureError(f"{name}: {points} points")
+    if len(curve.forced) != points or len(curve.read) != points:
+        raise MeasureError(f"{name}: {points} sweep, {len(curve.forced)} forced and {len(curve.read)} read points")
+
+    tolerance = SWEEP_TOLERANCE * vdd
+    if abs(curve.sweep[0]) > tolerance or abs(curve.sweep[-1] - vdd) > tolerance:
+        raise MeasureError(f"{name}: sweep runs from {curve.sweep[0]:.6g} to {curve.sweep[-1]:.6g} V, not 0 to {vdd:.6g} V")
+    for index, (source, node) in enumerate(zip(curve.sweep, curve.forced)):
+        if abs(node - source) > tolerance:
+            raise MeasureError(f"{name}: point {index}: forced node at {node:.6g} V does not follow the sweep at {source:.6g} V")
+
+    for index in range(points - 1):
+        step = curve.forced[index + 1] - curve.forced[index]
+        if step <= 0:
+            raise MeasureError(f"{name}: forced node does not rise between points {index} and {index + 1}")
+        if step > STEP_LIMIT * vdd:
+            raise MeasureError(f"{name}: step of {step * 1e3:.4g} mV between points {index} and {index + 1}, "
+                               f"more than {STEP_LIMIT * vdd * 1e3:.4g} mV")
+
+    lowest = curve.read[0]
+    for index, value in enumerate(curve.read):
+        if value - lowest > RISE_LIMIT * vdd:
+            raise MeasureError(f"{name}: not monotone decreasing, read node rises {(value - lowest) * 1e3:.4g} mV "
+                               f"by point {index}")
+        lowest = min(lowest, value)
+
+    # Each line of slope +1 must cross the curve once
+    for index in range(points - 1):
+        if curve.read[index + 1] - curve.forced[index + 1] >= curve.read[index] - curve.forced[index]:
+            raise MeasureError(f"{name}: curve folds back across a diagonal between points {index} and {index + 1}")
+
+
+def _crossing(offsets, positions, offset):
+    """Q where a curve, given as Q against ascending QB - Q, meets the line QB - Q = offset."""
+    index = bisect_left(offsets, offset)
+    if index < len(offsets) and offsets[index] == offset:
+        return positions[index]
+    low, high = offsets[index - 1], offsets[index]
+    share = (offset - low) / (high - low)
+    return positions[index - 1] + share * (positions[index] - positions[index - 1])
+
+
+def butterfly(q_forced, qb_forced, vdd):
+    """Both lobes from the Q-forced curve (QB read) and the QB-forced curve (Q read)."""
+    if not vdd > 0:
+        raise MeasureError(f"supply {vdd!r} V is not positive")
+    check("Q-forced curve", q_forced, vdd)
+    check("QB-forced curve", qb_forced, vdd)
+    if len(q_forced.sweep) != len(qb_forced.sweep) or any(
+            abs(one - other) > SWEEP_TOLERANCE * vdd for one, other in zip(q_forced.sweep, qb_forced.sweep)):
+        raise MeasureError("the two curves do not span the same sweep")
+
+    # QB - Q along each curve, ascending
+    forced_offsets = [qb - q for q, qb in zip(q_forced.forced, q_forced.read)][::-1]
+    forced_positions = list(q_forced.forced)[::-1]
+    read_offsets = [qb - q for qb, q in zip(qb_forced.forced, qb_forced.read)]
+    read_positions = list(qb_forced.read)
+
+    low = max(forced_offsets[0], read_offsets[0])
+    high = min(forced_offsets[-1], read_offsets[-1])
+    lines = sorted(offset for offset in set(forced_offsets + read_offsets) if low <= offset <= high)
+    if not lines:
+        raise MeasureError("the two curves share no line of slope +1")
+
+    q_low = q_high = Lobe(0.0)
+    for offset in lines:
+        on_q_forced = _crossing(forced_offsets, forced_positions, offset)
+        on_qb_forced = _crossing(read_offsets, read_positions, offset)
+        side = on_q_forced - on_qb_forced
+        if side > q_low.side:
+            q_low = Lobe(side, on_qb_forced, on_qb_forced + offset)
+        elif -side > q_high.side:
+            q_high = Lobe(-side, on_q_forced, on_q_forced + offset)
+    return Butterfly(q_low, q_high)

@@ -1,0 +1,21 @@
+"""Schematic netlists rendered from the Jinja2 templates beside this module."""
+
+from pathlib import Path
+
+import jinja2
+
+from lapwing import sizing
+from lapwing.kits import kit as find_kit
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+
+
+def schematic(kit_name, cell, sizes=None):
+    kit = find_kit(kit_name)
+    template = environment().get_template(f"{cell}.spice.j2")
+    return template.render(kit=kit, device=kit.device, size=sizes or sizing.chosen(kit))

@@ -1,0 +1,115 @@
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import CASES, ROOT
+
+CASE = CASES / "hold_pwl"
+FILES = ["hold_q_forced.txt", "hold_qb_forced.txt", "hold_state0.txt", "hold_state1.txt"]
+
+
+def post(folder, vdd="0.6", **changes):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
+    for name, value in changes.items():
+        if value is None:
+            environment.pop(name, None)
+        else:
+            environment[name] = value
+    # as signoff starts it: the system python3 from the project root
+    return subprocess.run(["python3", "benches/hold_post.py"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+@pytest.fixture
+def case(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASE, folder)
+    return folder
+
+
+def test_figures_from_the_piecewise_linear_case():
+    # Q-low lobe (5 x 0.30 - 0.39) / 6 = 185 mV, Q-high lobe (5 x 0.39 - 0.30) / 6 = 275 mV;
+    # the second state draws 6.0 + 0.4 + 1.6 pA, the first 5.5 + 1.25 + 0.5 pA
+    result = post(CASE)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "snm_mv = 185.000\nleakage_pa = 8.0000\n"
+
+
+@pytest.mark.parametrize("name", FILES)
+def test_missing_file_fails(case, name):
+    (case / name).unlink()
+    result = post(case)
+    assert result.returncode != 0
+    assert f"{name}: missing" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("name", FILES)
+def test_garbled_file_fails(case, name):
+    path = case / name
+    lines = path.read_text().splitlines(keepends=True)
+    lines[-1] = lines[-1][:30] + "\n"
+    path.write_text("".join(lines))
+    result = post(case)
+    assert result.returncode != 0
+    assert name in result.stderr
+    assert result.stdout == ""
+
+
+def test_file_of_words_fails(case):
+    (case / "hold_state1.txt").write_text("Error: no such vector i(vblb)\n")
+    result = post(case)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+def test_two_operating_points_in_a_state_file_fail(case):
+    path = case / "hold_state0.txt"
+    path.write_text(path.read_text() * 2)
+    result = post(case)
+    assert result.returncode != 0
+    assert "2 rows, expected one operating point" in result.stderr
+
+
+def test_swapped_state_files_give_the_same_figures(case):
+    first, second = case / "hold_state0.txt", case / "hold_state1.txt"
+    texts = first.read_text(), second.read_text()
+    first.write_text(texts[1])
+    second.write_text(texts[0])
+    result = post(case)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "snm_mv = 185.000\nleakage_pa = 8.0000\n"
+
+
+def test_one_state_written_twice_fails(case):
+    shutil.copy(case / "hold_state0.txt", case / "hold_state1.txt")
+    result = post(case)
+    assert result.returncode != 0
+    assert "both states hold Q = 0" in result.stderr
+
+
+def test_metastable_state_fails(case):
+    (case / "hold_state1.txt").write_text(" 6.0e-01  3.0e-01  6.0e-01  3.0e-01  6.0e-01 -5.0e-10"
+                                          "  6.0e-01 -1.0e-11  6.0e-01 -1.0e-11 \n")
+    result = post(case)
+    assert result.returncode != 0
+    assert "no state is held" in result.stderr
+
+
+def test_supply_other_than_the_sweep_fails():
+    result = post(CASE, vdd="1.8")
+    assert result.returncode != 0
+    assert "sweep runs from 0 to 0.6" in result.stderr
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"SIGNOFF_DIR": None}, "SIGNOFF_DIR is not set"),
+    ({"SIGNOFF_VDD": None}, "SIGNOFF_VDD is not set"),
+    ({"SIGNOFF_VDD": "0.6V"}, "SIGNOFF_VDD '0.6V' is not a number"),
+])
+def test_environment_must_be_set(changes, message):
+    result = post(CASE, **changes)
+    assert result.returncode != 0
+    assert message in result.stderr
