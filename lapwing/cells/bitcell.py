@@ -37,6 +37,7 @@ def bitcell(kit, sizes=None):
     half_licon = rule("licon") // 2
     pad_long = half_licon + rule("poly_around_licon_end")
     pad_short = half_licon + rule("poly_around_licon")
+    li_end = half_licon + rule("li_around_licon_end")
     longest = max(pd_length, pu_length)
 
     def on_grid(value):
@@ -52,7 +53,7 @@ def bitcell(kit, sizes=None):
     pdrain_right = contact_x + half_licon + rule("diff_around_licon")
     cross_x = gate_left + longest + rule("poly_space") + pad_long
     width = max(2 * drain_right + rule("diff_space"),
-                cross_x + pad_long + rule("li_space") + contact_x + half_licon)
+                cross_x + li_end + rule("li_space") + contact_x + half_licon)
     width = -(-width // (2 * grid)) * 2 * grid
     outer = half_licon + rule("diff_around_licon")
 
@@ -113,7 +114,6 @@ def bitcell(kit, sizes=None):
     for y in (n_contact_y, p_contact_y):
         contacts.diff_contact(drawing, contact_x, y)
         contacts.diff_contact(drawing, width - contact_x, y)
-    li_end = half_licon + rule("li_around_licon_end")
     storage = {}
     storage["Q"] = drawing.box("li", contact_x - half_licon, n_contact_y - li_end,
                                contact_x + half_licon, p_contact_y + li_end)
