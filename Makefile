@@ -1,24 +1,40 @@
 # Layouts, netlists, tests and sign-off of lapwing-cells
 
-PYTHON ?= python3
+# The system interpreter, not a user's shim, so that the environment builds with an empty HOME
+SYSTEM_PYTHON ?= /usr/bin/python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 KITS := sky130
+CONFIGURATIONS := $(foreach kit,$(KITS),signoff/lapwing_$(kit).toml)
 SOURCES := $(shell find lapwing -name '*.py' -o -name '*.j2')
 
-.PHONY: all layouts test signoff clean
+.PHONY: all venv layouts test signoff clean
 
 all: layouts
 
-layouts: $(foreach kit,$(KITS),build/$(kit)/.built)
+# virtual environment
+venv: $(VENV)/.installed
 
-build/%/.built: $(SOURCES)
-	$(PYTHON) -m lapwing.build $* build/$*
+$(VENV)/.installed: pyproject.toml
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# layouts and schematics
+# A present environment is never rebuilt for its age, because signoff's fault runs copy the tree.
+layouts: $(foreach kit,$(KITS),build/.built-$(kit))
+
+build/.built-%: $(SOURCES) | $(VENV)/.installed
+	$(PYTHON) -m lapwing.build $* build
 	touch $@
 
 test: layouts
 	$(PYTHON) -m pytest -q tests
 
 signoff: layouts
-	signoff run signoff/lapwing_sky130.toml
+	status=0; for configuration in $(CONFIGURATIONS); do \
+	    PATH="$(abspath $(VENV))/bin:$$PATH" signoff run $$configuration || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -4,11 +4,11 @@ import klayout.db as db
 import pytest
 
 from lapwing.cells.bitcell import bitcell
-from lapwing.kits import kit
+from lapwing import kits
 from lapwing.netlist import schematic
 from lapwing import sizing
 
-SKY130 = kit("sky130")
+SKY130 = kits.get("sky130")
 
 
 def subcircuit_ports(text):

@@ -32,7 +32,7 @@ def _number(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
-def kit(name):
+def get(name):
     from . import sky130
     known = {sky130.KIT.name: sky130.KIT}
     if name not in known:

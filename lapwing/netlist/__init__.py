@@ -5,7 +5,7 @@ from pathlib import Path
 import jinja2
 
 from lapwing import sizing
-from lapwing.kits import kit as find_kit
+from lapwing import kits
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -16,6 +16,6 @@ def environment():
 
 
 def schematic(kit_name, cell, sizes=None):
-    kit = find_kit(kit_name)
+    kit = kits.get(kit_name)
     template = environment().get_template(f"{cell}.spice.j2")
     return template.render(kit=kit, device=kit.device, size=sizes or sizing.chosen(kit))

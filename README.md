@@ -3,8 +3,8 @@
 lapwing-cells is a Python library of layout primitives for low-leakage SRAM, and the blocks that we build from
 it, on SKY130 (nfet_01v8 and pfet_01v8 at 1.8 V) and IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V). One
 source draws, netlists and simulates every block on both kits. So far the library holds the SKY130 6T bitcell
-`lw_bitcell`, its schematic and the `hold` bench. Everything else in the plan is listed as open in
-`signoff/pending`.
+`lw_bitcell`, its schematic, the `hold` bench and the SKY130 device drawer. Everything else in the plan is
+listed as open in `signoff/pending`.
 
 ## The bitcell
 
@@ -24,17 +24,20 @@ neighbours share both and an array needs no strap column. `doc/bitcell.rst` desc
 Device sizes come from `lapwing/sizing/points_sky130.py`. The SKY130 sizes are PD 0.84/0.15, PU 0.42/0.15 and
 PG 0.42/0.15 (W/L in um).
 
-## Building and testing
+## Getting started
 
-| command | does |
-|---|---|
-| `make` | draws every layout and renders every schematic under `build/<kit>/` |
-| `make test` | runs the tests (`python3 -m pytest -q tests`) |
-| `make signoff` | runs `signoff run` on every configuration |
-| `.ci/run` | installs the packages, builds, tests and signs off, as CI does |
+On a fresh machine with the tools below, two commands set everything up:
 
-The Python packages are in `requirements.txt` (KLayout's Python module, Jinja2 and pytest). `.ci/run` puts
-them in a virtual environment of its own.
+```
+make
+make test
+```
+
+`make` creates the virtual environment `.venv`, installs the package and its Python requirements into it
+(KLayout's Python module, Jinja2, NumPy, SciPy and pytest, from `pyproject.toml`), and draws every layout and
+renders every schematic, as `build/gds/<kit>/<cell>.gds` and `build/spice/<kit>/<cell>.spice`. `make test`
+runs the tests. `make signoff` then runs `signoff run` on every configuration, and `.ci/run` does all of
+this as CI does, with the Debian packages that it needs.
 
 ## Tools
 
@@ -49,7 +52,7 @@ fault of the plan that is not built yet, so no release is cut while it holds a r
 | path | contents |
 |---|---|
 | `lapwing/kits/` | the `Kit` class and `sky130.py`: layers, rule values, device names |
-| `lapwing/devices/` | contact stacks of the SKY130 drawer |
+| `lapwing/devices/` | the SKY130 MOS drawer and its contact stacks |
 | `lapwing/cells/` | `bitcell.py` |
 | `lapwing/netlist/` | Jinja2 templates of the schematics and their renderer |
 | `lapwing/measure/` | butterfly SNM and standby leakage from the bench's exported data |
