@@ -8,6 +8,7 @@ an n-well tap row along the top edge are centred on the boundary, so mirrored ne
 """
 
 from lapwing import sizing
+from lapwing.devices import check_size
 from lapwing.devices import sky130 as contacts
 from lapwing.layout import Drawing
 
@@ -29,6 +30,8 @@ def nanometres(size):
 
 def bitcell(kit, sizes=None):
     sizes = sizes or sizing.chosen(kit)
+    for name in ("pd", "pu", "pg"):
+        check_size(kit, *sizes[name])
     pd_width, pd_length = nanometres(sizes["pd"])
     pu_width, pu_length = nanometres(sizes["pu"])
     pg_width, pg_length = nanometres(sizes["pg"])

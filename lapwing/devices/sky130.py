@@ -1,4 +1,23 @@
-"""Contact stacks for the SKY130 drawer: every cut with the enclosures that the kit's rules ask for."""
+"""The SKY130 drawer, in contact stacks and single-finger devices.
+
+Each contact stack draws a cut with the enclosures that the kit's rules ask for. A device is built around its
+gate, with the source contacts left of it, the drain contacts right of it and the gate contact above the
+diffusion, and returns the shapes of its terminals so that a cell can wire them.
+"""
+
+import math
+from dataclasses import dataclass
+
+from . import check_size
+
+
+@dataclass(frozen=True)
+class Device:
+    kind: str
+    model: str
+    width: float
+    length: float
+    terminals: dict
 
 
 def diff_contact(drawing, x, y):
@@ -54,3 +73,92 @@ def via1(drawing, x, y):
         end = half + kit.nm(f"{metal}_around_via1_end")
         landings.append(drawing.box(metal, x - side, y - end, x + side, y + end))
     return landings
+
+
+def mos(drawing, kind, width, length, x, y):
+    """One finger of nfet_01v8 or pfet_01v8 with its gate centred near (x, y). Sizes are in um, the origin in
+    database units."""
+    kit = drawing.kit
+    check_size(kit, width, length)
+    if kind not in ("n", "p"):
+        raise ValueError(f"unknown device kind {kind!r}; expected 'n' or 'p'")
+    grid = round(kit.grid * 1000)
+    if x % grid or y % grid:
+        raise ValueError(f"device origin ({x}, {y}) is off the {grid} nm grid")
+    rule = kit.nm
+    drawn_width = round(width * 1000)
+    drawn_length = round(length * 1000)
+    half_licon = rule("licon") // 2
+
+    def on_grid(value):
+        return value // grid * grid
+
+    # place: diffusion and gate
+    gate_left = x - on_grid(drawn_length // 2)
+    gate_right = gate_left + drawn_length
+    diff_bottom = y - on_grid(drawn_width // 2)
+    diff_top = diff_bottom + drawn_width
+    reach = max(rule("diff_past_gate"), rule("licon_gate_space") + rule("licon") + rule("diff_around_licon"))
+    diffusion = drawing.box("diff", gate_left - reach, diff_bottom, gate_right + reach, diff_top)
+    if kind == "n":
+        gate_y = diff_top + rule("polycontact_ndiff_space") + half_licon
+    else:
+        gate_y = diff_top + rule("polycontact_pdiff_space") + half_licon
+    drawing.box("poly", gate_left, diff_bottom - rule("poly_endcap"), gate_right, gate_y)
+
+    # connect: gate contact
+    gate_x = on_grid((gate_left + gate_right) // 2)
+    gate_li = poly_contact(drawing, gate_x, gate_y)
+    drawing.square("npc", gate_x, gate_y, rule("licon") + 2 * rule("npc_around_licon"))
+    landing = mcon(drawing, gate_x, gate_y, vertical=False)
+    terminals = {"gate": {"li": gate_li, "met1": met1_to_area(drawing, landing, vertical=False)}}
+
+    # connect: source and drain columns
+    # Centre the column rounding down, so every licon stays on the grid.
+    pitch = rule("licon") + rule("licon_space")
+    room = drawn_width - 2 * rule("diff_around_licon_end")
+    count = max(1, (room - rule("licon")) // pitch + 1)
+    span = count * pitch - rule("licon_space")
+    first = diff_bottom + rule("diff_around_licon_end") + on_grid(max(0, room - span) // 2) + half_licon
+    centres = [first + index * pitch for index in range(count)]
+    offset = rule("licon_gate_space") + half_licon
+    for name, column in (("source", gate_left - offset), ("drain", gate_right + offset)):
+        pads = [diff_contact(drawing, column, centre) for centre in centres]
+        strip = (pads[0][0], pads[0][1], pads[-1][2], pads[-1][3])
+        if count > 1:
+            drawing.box("li", *strip)
+        landing = mcon(drawing, column, on_grid((centres[0] + centres[-1]) // 2))
+        terminals[name] = {"li": strip, "met1": met1_to_area(drawing, landing, vertical=True)}
+
+    # implant and well
+    implant = "nsdm" if kind == "n" else "psdm"
+    drawing.box(implant, *grown(diffusion, rule("implant_around_diff"), rule("implant_width"), grid))
+    if kind == "p":
+        well = drawing.box("nwell", *grown(diffusion, rule("nwell_around_pdiff"), rule("nwell_width"), grid))
+        terminals["bulk"] = {"nwell": well}
+
+    model = kit.nfet if kind == "n" else kit.pfet
+    return Device(kind=kind, model=model, width=width, length=length, terminals=terminals)
+
+
+def met1_to_area(drawing, landing, vertical):
+    """Stretch a metal-1 landing along its long side to the area rule. Returns the whole box."""
+    kit = drawing.kit
+    grid = round(kit.grid * 1000)
+    left, bottom, right, top = landing
+    side, run = (right - left, top - bottom) if vertical else (top - bottom, right - left)
+    shortfall = kit.rules["met1_min_area"] * 1e6 / side - run
+    if shortfall <= 0:
+        return landing
+    extra = math.ceil(shortfall / 2 / grid) * grid
+    if vertical:
+        return drawing.box("met1", left, bottom - extra, right, top + extra)
+    return drawing.box("met1", left - extra, bottom, right + extra, top)
+
+
+def grown(box, margin, narrowest, grid):
+    """A box grown by margin on every side, then widened evenly on the grid to no narrower than narrowest."""
+    left, bottom, right, top = box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin
+    extra_x = math.ceil(max(0, narrowest - (right - left)) / 2 / grid) * grid
+    extra_y = math.ceil(max(0, narrowest - (top - bottom)) / 2 / grid) * grid
+    return left - extra_x, bottom - extra_y, right + extra_x, top + extra_y

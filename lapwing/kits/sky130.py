@@ -65,6 +65,7 @@ RULES = {
     "ndiff_nwell_space": 0.34,
     "nwell_around_pdiff": 0.18,
     "nwell_around_ntap": 0.18,
+    "nwell_width": 0.84,  # narrowest n-well
     "implant_around_diff": 0.125,
     "implant_width": 0.38,
 }
