@@ -60,7 +60,13 @@ The hold bench
 ``benches/hold.spice`` holds WL low and both bitlines at VDD. It forces Q with a swept source while
 QB is read, then forces QB while Q is read, and writes both curves. The post script
 ``benches/hold_post.py`` takes the largest square inscribed in each lobe of the butterfly and prints
-the smaller one as ``snm_mv``. The same deck then finds the operating point of each stored state,
+the smaller one as ``snm_mv``. A lobe is the region between the curves' middle crossing and a stable
+outer crossing. A cell whose curves cross only once holds a single state, so it has no lobe and
+prints 0, even though its curves enclose regions with the ends of the sweep. For example, a cell
+with PD 0.84/0.45, PU 0.42/0.45 and PG 1.68/0.15, read at tt in ``tests/test_butterfly_cells.py``,
+has one crossing near Q = QB = 0.918 V. An earlier rule that sorted squares by the side of the gap
+alone gave the curves of that run 111.9 mV on both lobes.
+More than three crossings fail the run, since no bitcell's curves cross that often. The same deck then finds the operating point of each stored state,
 set by ``.nodeset``, and the post script prints the larger current drawn from VDD, BL and BLB as
 ``leakage_pa``. It fails the run unless both states hold levels that differ by at least 0.9 VDD and
 are opposite, because a symmetric cell left alone settles at its metastable point.

@@ -1,7 +1,10 @@
 import pytest
 
 from lapwing.measure import MeasureError
-from lapwing.measure.butterfly import RISE_LIMIT, STEP_LIMIT, SWEEP_TOLERANCE, butterfly, transfer
+import math
+
+from lapwing.measure.butterfly import (CROSSING_TOLERANCE, RISE_LIMIT, STEP_LIMIT, SWEEP_TOLERANCE, butterfly,
+                                       find_crossings, transfer)
 
 VDD = 1.8
 STEP = 0.005
@@ -57,6 +60,7 @@ def test_piecewise_linear_lobes_match_the_closed_form(right, left, q_low, q_high
     assert closed_form(right, left) == pytest.approx(q_low, abs=1e-12)
     assert closed_form(left, right) == pytest.approx(q_high, abs=1e-12)
     lobes = butterfly(*curves(right, left), VDD)
+    assert lobes.crossings == 3
     assert lobes.q_low.side == pytest.approx(q_low, abs=1e-9)
     assert lobes.q_high.side == pytest.approx(q_high, abs=1e-9)
     assert lobes.snm == pytest.approx(min(q_low, q_high), abs=1e-9)
@@ -78,14 +82,72 @@ def test_smaller_lobe_is_reported_in_either_order():
     assert reverse.q_low.side == pytest.approx(0.825, abs=1e-9)
 
 
-def test_monostable_cell_has_no_square_in_one_lobe():
+def test_cell_holding_only_q_high_has_no_lobe():
+    # The curves meet only at Q = VDD, QB = 0. The region that they enclose with the sweep's ends
+    # on the Q-high side is open at its other end, so it is no lobe either.
     q_forced, qb_forced = curves((0.54, 0.90), (1.50, 1.70))
     weak = inverter(0.54, 0.90, high=1.2)
     q_forced = transfer(q_forced.sweep, q_forced.forced, [weak(value) for value in q_forced.forced])
     lobes = butterfly(q_forced, qb_forced, VDD)
-    assert lobes.q_low.side == 0.0
-    assert lobes.q_high.side > 0.5
-    assert lobes.snm == 0.0
+    assert lobes.crossings == 1
+    assert (lobes.q_low.side, lobes.q_high.side, lobes.snm) == (0.0, 0.0, 0.0)
+
+
+def line(gain, centre=VDD / 2):
+    return lambda vin: min(VDD, max(0.0, centre - gain * (vin - centre)))
+
+
+def test_straight_curves_of_gain_below_one_have_no_lobe():
+    sweep = grid()
+    shallow = line(0.3)
+    lobes = butterfly(transfer(sweep, sweep, [shallow(value) for value in sweep]),
+                      transfer(sweep, sweep, [shallow(value) for value in sweep]), VDD)
+    assert lobes.crossings == 1
+    assert (lobes.q_low.side, lobes.q_high.side, lobes.snm) == (0.0, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("steep, other", [("right", "left"), ("left", "right")])
+def test_lobe_of_a_few_millivolts_is_measured(steep, other):
+    # A right inverter falling from VDD at 0 V to 0 at 20 mV leaves a Q-low lobe of
+    # (VDD - 1.17) / (VDD / 0.02 + 1) = 6.92 mV beside the left inverter's foot.
+    inverters = {steep: (0.0, 0.02), other: (0.81, 1.17)}
+    small = closed_form(inverters[steep], inverters[other])
+    large = closed_form(inverters[other], inverters[steep])
+    assert small == pytest.approx(0.63 / 91, abs=1e-12)
+    lobes = butterfly(*curves(inverters["right"], inverters["left"]), VDD)
+    assert lobes.crossings == 3
+    small_lobe, large_lobe = (lobes.q_low, lobes.q_high) if steep == "right" else (lobes.q_high, lobes.q_low)
+    assert small_lobe.side == pytest.approx(small, abs=1e-9)
+    assert large_lobe.side == pytest.approx(large, abs=1e-9)
+    assert lobes.snm == pytest.approx(small, abs=1e-9)
+
+
+NEAR = 0.99 * CROSSING_TOLERANCE * VDD
+FAR = 1.01 * CROSSING_TOLERANCE * VDD
+LOBE = 0.005
+
+
+@pytest.mark.parametrize("sides, expected", [
+    # both stable crossings just short of the ends, as the sampled curves of a held cell leave them
+    ([NEAR, -LOBE, -4 * LOBE, -LOBE, LOBE, 4 * LOBE, LOBE, -NEAR], [(-1, 1), (3, 4), (6, 8)]),
+    ([-NEAR, -LOBE, LOBE, NEAR], [(-1, 1), (1, 2), (2, 4)]),
+    # an end just past the tolerance on the lobe's side is no crossing, on the other side it is one
+    ([-FAR, -LOBE, LOBE, NEAR], [(1, 2), (2, 4)]),
+    ([FAR, -LOBE, LOBE, -FAR], [(0, 1), (1, 2), (2, 3)]),
+    # a wobble inside the tolerance is one crossing, and so is an exact zero between two sides
+    ([LOBE, NEAR, -NEAR, NEAR, -LOBE], [(0, 4)]),
+    ([LOBE, 0.0, -LOBE], [(0, 2)]),
+    ([LOBE, 2 * LOBE, LOBE], []),
+])
+def test_crossings_on_the_lines(sides, expected):
+    assert find_crossings(sides, CROSSING_TOLERANCE * VDD) == expected
+
+
+def test_curves_crossing_more_than_three_times_fail():
+    sweep = grid()
+    wavy = [VDD - value + 0.05 * math.sin(2 * math.pi * 2.5 * value / VDD) for value in sweep]
+    with pytest.raises(MeasureError, match="cross 6 times"):
+        butterfly(transfer(sweep, sweep, [VDD - value for value in sweep]), transfer(sweep, sweep, wavy), VDD)
 
 
 def bumped(curve, index, rise):

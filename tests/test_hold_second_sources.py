@@ -4,22 +4,13 @@ import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT, bitcell_netlist, run_ngspice
-from lapwing.measure.butterfly import butterfly, transfer
-from lapwing.measure.wrdata import read_vectors
+from conftest import CASES, HOLD, ROOT, bitcell_netlist, lobes, models, run_hold, run_ngspice
 
-MODELS = ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
-HOLD = ROOT / "benches" / "hold.spice"
 SEEVINCK = CASES / "seevinck_snm.spice"
 DEVICE = re.compile(r"^X(\w+) (\S+) (\S+) (\S+) (\S+) (\S+) (.*)$", re.M)
 
 # Levels in units of VDD with Q low, WL low and both bitlines at VDD
 Q_LOW = {"BL": 1, "BLB": 1, "WL": 0, "Q": 0, "QB": 1, "VDD": 1, "VSS": 0}
-
-
-def hold_deck(vdd):
-    title, body = HOLD.read_text().split("\n", 1)
-    return "\n".join([title, MODELS, ".temp 27", f".param vdd={vdd}", ".include lw_bitcell.spice", body, ".end", ""])
 
 
 def printed(log):
@@ -34,24 +25,11 @@ def post(folder, vdd):
     return printed(result.stdout)
 
 
-def lobes(folder, vdd):
-    sweep, q_forced = read_vectors(folder / "hold_q_forced.txt", ["v(q)", "v(qb)"])
-    curve = transfer(sweep, q_forced["v(q)"], q_forced["v(qb)"])
-    sweep, qb_forced = read_vectors(folder / "hold_qb_forced.txt", ["v(q)", "v(qb)"])
-    return butterfly(curve, transfer(sweep, qb_forced["v(qb)"], qb_forced["v(q)"]), vdd)
-
-
 def skewed(netlist):
     """The cell with the right pull-down at the kit's smallest width, so that its two lobes differ."""
     text, count = re.subn(r"(?m)^(XPDR .*\bW=)\S+", r"\g<1>0.42", netlist)
     assert count == 1
     return text
-
-
-def run_hold(folder, netlist, vdd):
-    folder.mkdir()
-    run_ngspice(folder, "hold.spice", {"hold.spice": hold_deck(vdd), "lw_bitcell.spice": netlist})
-    return folder
 
 
 def run_seevinck(folder, netlist):
@@ -118,8 +96,7 @@ def hold_options():
 
 
 def off_current_deck(devices, vdd):
-    lines = ["off currents of the bitcell devices alone, Q low, WL low, bitlines at VDD", MODELS, ".temp 27",
-             hold_options()]
+    lines = ["off currents of the bitcell devices alone, Q low, WL low, bitlines at VDD", models(), hold_options()]
     for name, device in devices.items():
         nodes = " ".join(f"{name}_{terminal}" for terminal in "dgsb")
         lines.append(f"X{name} {nodes} {device['model']} {device['sizes']}")

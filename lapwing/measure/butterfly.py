@@ -5,7 +5,9 @@ The Q-forced curve gives QB against Q and the QB-forced curve gives Q against QB
 in a lobe has two opposite corners on the two curves, on one line of slope +1. Each monotone
 decreasing curve crosses such a line once, the side of the square on that line is the distance in
 Q between the two crossings, and with linear interpolation between samples the longest side lies on
-a line through a sample of either curve, so we evaluate exactly those lines.
+a line through a sample of either curve, so we evaluate exactly those lines. A lobe is only the region
+between the curves' middle crossing and a stable outer crossing: a cell with one crossing holds one
+state, and the region that its curves enclose with the sweep's ends is no lobe, so its SNM is 0.
 """
 
 from bisect import bisect_left
@@ -22,6 +24,14 @@ SWEEP_TOLERANCE = 0.001
 # the default reltol of 1e-3 ngspice takes a DC point as converged within about 0.6 mV at 0.6 V,
 # which shows as small steps up on the flat part of a curve. A fold or a swapped column is far larger.
 RISE_LIMIT = 0.002
+
+# Curves closer than this on a line of slope +1 are taken to cross there. A stable crossing lies
+# within a few tens of microvolts of a rail, where the sampled curves can end just short of meeting,
+# and the sweep itself is only held to reach the rails within SWEEP_TOLERANCE.
+CROSSING_TOLERANCE = 0.001
+
+# A bitcell's curves cross once (one state) or three times (two states and the middle point)
+MOST_CROSSINGS = 3
 
 
 @dataclass(frozen=True)
@@ -42,6 +52,7 @@ class Lobe:
 class Butterfly:
     q_low: Lobe
     q_high: Lobe
+    crossings: int
 
     @property
     def snm(self):
@@ -101,6 +112,26 @@ def _crossing(offsets, positions, offset):
     return positions[index - 1] + share * (positions[index] - positions[index - 1])
 
 
+def find_crossings(sides, tolerance):
+    """Each crossing as the last line before it and the first line after it.
+
+    A run of lines where the curves lie within tolerance is one crossing, and so is a change of side
+    between two neighbouring lines.
+    """
+    found = []
+    index = 0
+    while index < len(sides):
+        if abs(sides[index]) <= tolerance:
+            start = index
+            while index + 1 < len(sides) and abs(sides[index + 1]) <= tolerance:
+                index += 1
+            found.append((start - 1, index + 1))
+        elif index + 1 < len(sides) and abs(sides[index + 1]) > tolerance and (sides[index] > 0) != (sides[index + 1] > 0):
+            found.append((index, index + 1))
+        index += 1
+    return found
+
+
 def butterfly(q_forced, qb_forced, vdd):
     """Both lobes from the Q-forced curve (QB read) and the QB-forced curve (Q read)."""
     if not vdd > 0:
@@ -123,13 +154,22 @@ def butterfly(q_forced, qb_forced, vdd):
     if not lines:
         raise MeasureError("the two curves share no line of slope +1")
 
-    q_low = q_high = Lobe(0.0)
+    # squares on every line, positive where the Q-forced curve lies right of the other
+    squares = []
     for offset in lines:
         on_q_forced = _crossing(forced_offsets, forced_positions, offset)
         on_qb_forced = _crossing(read_offsets, read_positions, offset)
-        side = on_q_forced - on_qb_forced
-        if side > q_low.side:
-            q_low = Lobe(side, on_qb_forced, on_qb_forced + offset)
-        elif -side > q_high.side:
-            q_high = Lobe(-side, on_q_forced, on_q_forced + offset)
-    return Butterfly(q_low, q_high)
+        squares.append((on_q_forced - on_qb_forced, on_q_forced, on_qb_forced, offset))
+
+    # lobes between neighbouring crossings
+    crossings = find_crossings([side for side, *_ in squares], CROSSING_TOLERANCE * vdd)
+    if not 1 <= len(crossings) <= MOST_CROSSINGS:
+        raise MeasureError(f"the curves cross {len(crossings)} times, where a bitcell's cross once or {MOST_CROSSINGS} times")
+    q_low = q_high = Lobe(0.0)
+    for (_, after), (before, _) in zip(crossings, crossings[1:]):
+        for side, on_q_forced, on_qb_forced, offset in squares[after:before + 1]:
+            if side > q_low.side:
+                q_low = Lobe(side, on_qb_forced, on_qb_forced + offset)
+            elif -side > q_high.side:
+                q_high = Lobe(-side, on_q_forced, on_q_forced + offset)
+    return Butterfly(q_low, q_high, len(crossings))
