@@ -1,23 +1,17 @@
 """Hold SNM and standby leakage from the files that hold.spice writes into its run folder."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lapwing.measure import MeasureError  # noqa: E402
-from lapwing.measure.butterfly import butterfly, transfer  # noqa: E402
+from lapwing.measure.bench import NODES, butterfly_curves, run_folder, supply  # noqa: E402
+from lapwing.measure.butterfly import butterfly  # noqa: E402
 from lapwing.measure.leakage import HeldState, standby  # noqa: E402
 from lapwing.measure.wrdata import read_vectors  # noqa: E402
 
-NODES = ["v(q)", "v(qb)"]
 SOURCES = ["i(vvdd)", "i(vbl)", "i(vblb)"]
-
-
-def curve(folder, name, forced, read):
-    sweep, vectors = read_vectors(folder / name, NODES)
-    return transfer(sweep, vectors[forced], vectors[read])
 
 
 def state(folder, name):
@@ -28,23 +22,10 @@ def state(folder, name):
     return HeldState(vectors["v(q)"][0], vectors["v(qb)"][0], {source: vectors[source][0] for source in SOURCES})
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
-
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    supply = environment("SIGNOFF_VDD")
-    try:
-        vdd = float(supply)
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD '{supply}' is not a number") from None
-
-    lobes = butterfly(curve(folder, "hold_q_forced.txt", "v(q)", "v(qb)"),
-                      curve(folder, "hold_qb_forced.txt", "v(qb)", "v(q)"), vdd)
+    folder = run_folder()
+    vdd = supply()
+    lobes = butterfly(*butterfly_curves(folder, "hold"), vdd)
     leakage = standby(state(folder, "hold_state0.txt"), state(folder, "hold_state1.txt"), vdd)
 
     print(f"snm_mv = {lobes.snm * 1e3:.3f}")

@@ -65,10 +65,11 @@ outer crossing. A cell whose curves cross only once holds a single state, so it 
 prints 0, even though its curves enclose regions with the ends of the sweep. For example, a cell
 with PD 0.84/0.45, PU 0.42/0.45 and PG 1.68/0.15, read at tt in ``tests/test_butterfly_cells.py``,
 has one crossing near Q = QB = 0.918 V. An earlier rule that sorted squares by the side of the gap
-alone gave the curves of that run 111.9 mV on both lobes.
-More than three crossings fail the run, since no bitcell's curves cross that often. The same deck then finds the operating point of each stored state,
-set by ``.nodeset``, and the post script prints the larger current drawn from VDD, BL and BLB as
-``leakage_pa``. It fails the run unless both states hold levels that differ by at least 0.9 VDD and
+alone gave the curves of that run 111.9 mV on both lobes. More than three crossings fail the run,
+since no bitcell's curves cross that often.
+
+The same deck then finds the operating point of each stored state, set by ``.nodeset``, and the
+post script prints the larger current drawn from VDD, BL and BLB as ``leakage_pa``. It fails the run unless both states hold levels that differ by at least 0.9 VDD and
 are opposite, because a symmetric cell left alone settles at its metastable point.
 
 The forcing sources sit behind resistors that are 1e15 ohm until a sweep closes one of them to
@@ -78,6 +79,27 @@ for this kit the released point falls to the metastable solution.
 
 The deck lowers gmin to 1e-15 S. At the default 1e-12 S, the shunt across each reverse-biased
 junction adds about 0.6 pA at 0.6 V, which was 3.0 of the 6.9 pA that the deck printed at tt.
+
+The read and write bench
+------------------------
+
+``benches/readwrite.spice`` runs at nominal supply only, with WL at VDD. Its first half is the hold
+bench's butterfly with the word line high, so both bitlines at VDD pull on the node that holds 0,
+and ``benches/readwrite_post.py`` prints the smaller lobe as ``read_snm_mv``. A cell that a read
+destroys has one crossing and reads 0.
+
+The second half measures the write trip. With Q holding 1, set by ``.nodeset``, BL falls from VDD
+to -VDD/2 in 5 mV steps while BLB stays at VDD, and the trip is the BL voltage at which Q falls
+through QB. The same is done for QB with BLB, and the smaller trip is printed as
+``write_margin_mv``. For example, at tt the BL sweep trips at 633 mV, so a write driver has that much
+room above ground. A cell that only flips with its bitline below ground prints a negative margin,
+which fails the row on its value without voiding the run. The run fails if a sweep never trips, if
+the cell flips back, or if the cell has already flipped at the sweep's first point, since it then
+holds no 1 to write. A cell that a read destroys fails that check on one side, because both
+sweeps start in the read condition, so its whole readwrite run fails and neither row gets a value.
+
+Hold and read are separate benches because at 0.6 V some mismatch samples cannot be written at
+all, and a write measure that fails would void the retention rows too.
 
 Results
 -------
@@ -89,6 +111,8 @@ layout, at the commit that added this note.
 Row                                         Worst       Where               Limit
 ==========================================  ==========  ==================  ===========
 hold SNM at 1.8 V                           630.7 mV    sf hot              >= 250 mV
+read SNM                                    321.7 mV    sf hot              >= 100 mV
+write margin                                468.3 mV    fs hot              >= 150 mV
 hold SNM at 0.6 V, mean - 3 sigma           174.2 mV    tt, 40 samples      >= 50 mV
 hold SNM at 0.6 V, every corner             104.5 mV    fs hot              >= 50 mV
 standby leakage at 0.6 V, every sample      10.2 pA     tt, sample 7        <= 200 pA
@@ -101,11 +125,17 @@ At 0.6 V the skew corner with slow n and fast p devices (fs on this kit) is the 
 also the leakiest, since the off pull-up carries most of the standby current. That is why the
 configuration adds a stretch row at fs hot beside the ff hot one.
 
+Read SNM is smallest at sf hot, where the n devices are fast and the p devices slow on this kit.
+The write margin is smallest at fs hot, 468.3 mV, against 493.1 mV at fs cold, which the plan
+takes as the write-worst corner. The pattern test on the tile should therefore also run at fs hot.
+``doc/stability_sky130.rst`` gives every figure at every corner, with plots.
+
 Second sources
 --------------
 
-Each figure of the hold bench is compared once with an independent source in
-``tests/test_butterfly.py`` and ``tests/test_hold_second_sources.py``:
+Each figure of the two benches is compared once with an independent source in
+``tests/test_butterfly.py``, ``tests/test_hold_second_sources.py`` and
+``tests/test_readwrite_second_sources.py``:
 
 * Piecewise-linear inverter curves, whose largest squares follow in closed form, give the butterfly
   code's lobes to within 1e-9 V.
@@ -115,3 +145,11 @@ Each figure of the hold bench is compared once with an independent source in
 * The off currents of PUL, PDR and PGL simulated alone at the held biases sum to 3.90 pA at 0.6 V,
   tt, against the cell's 3.92 pA. The difference is the junction leakage of PGR, whose source and
   drain both sit at VDD.
+* The same Seevinck deck with its word line high agrees with the read butterfly on each lobe of the
+  cell with PDR at 0.42 um at sf hot, 328.5 mV and 182.3 mV, to 0.02 mV. It counts only lines whose
+  forced nodes stay within the supply, since with WL high the curves end inside the supply's square
+  and past their ends the deck's sources would draw squares outside the butterfly (333.0 mV and
+  191.3 mV before that bound).
+* A slow transient ramp of each bitline, 1.4 mV a nanosecond, trips a cell with PUR lengthened to
+  0.30 um at fs hot at 459.7 mV (BL) and 605.8 mV (BLB), against 463.3 mV and 608.2 mV from the
+  bench's DC sweeps. The cell lags the ramp by a few millivolts.

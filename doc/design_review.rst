@@ -25,8 +25,10 @@ hold against the plan as written.
        0.6 V mismatch samples, so the retention rows failed for lack of a value.
      - Hold SNM and leakage in ``hold``, read SNM and write trip in ``readwrite`` at nominal supply
        only. The write sweep runs BL down to -VDD/2, so an unwritable cell prints a negative margin.
-     - ``hold_snm_retention`` and ``standby_leakage`` in ``signoff run``. The readwrite bench is
-       pending (``lapwing:bench:readwrite``).
+     - ``hold_snm_retention`` and ``standby_leakage`` in ``signoff run``, with ``read_snm`` and
+       ``write_margin`` from the ``readwrite`` bench, and
+       ``test_cell_written_only_below_ground_prints_a_negative_margin`` in
+       ``tests/test_readwrite_post.py``.
    * - 2
      - high
      - Dummies that tie WL to VSS and the bitlines to VDD short every bitline and word line once the
@@ -132,7 +134,8 @@ hold against the plan as written.
        0. The write sweep fails if the cell has flipped at its first point.
      - ``tests/test_butterfly.py`` (straight curves of gain 0.3, a lobe of 6.9 mV, crossing counts)
        and ``tests/test_butterfly_cells.py`` (a cell destroyed by a read, the chosen point's hold
-       figures). The write sweep check is pending with ``lapwing:bench:readwrite``.
+       figures), and ``test_cell_flipped_at_the_first_point_fails`` and
+       ``test_nodes_at_one_point_hold_no_one`` in ``tests/test_write.py`` for the write sweep.
    * - 17
      - high
      - One shared bitline sweep for all candidates let one candidate's flip knock the others off

@@ -12,8 +12,9 @@ from lapwing.netlist import schematic
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+SEEVINCK = CASES / "seevinck_snm.spice"
 SKY130_MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
-HOLD = ROOT / "benches" / "hold.spice"
+BENCHES = ROOT / "benches"
 
 # Start-up lines as signoff gives ngspice for SKY130
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
@@ -55,23 +56,62 @@ def models(section="tt", temperature=27):
     return f".lib $PDK_ROOT/{SKY130_MODELS} {section}\n.temp {temperature}"
 
 
-def hold_deck(vdd, section="tt", temperature=27, body=None):
-    """The hold bench as signoff would run it on the schematic, with the models and supply filled in."""
-    title, text = (body or HOLD.read_text()).split("\n", 1)
-    return "\n".join([title, models(section, temperature), f".param vdd={vdd}", ".include lw_bitcell.spice", text,
+def bench_deck(text, vdd, section="tt", temperature=27):
+    """A bench deck as signoff would run it on the schematic, with the models and supply filled in."""
+    title, body = text.split("\n", 1)
+    return "\n".join([title, models(section, temperature), f".param vdd={vdd}", ".include lw_bitcell.spice", body,
                       ".end", ""])
 
 
-def run_hold(folder, netlist, vdd, section="tt", temperature=27, body=None):
+def run_bench(folder, bench, netlist, vdd, section="tt", temperature=27):
     folder.mkdir()
-    run_ngspice(folder, "hold.spice", {"hold.spice": hold_deck(vdd, section, temperature, body),
-                                       "lw_bitcell.spice": netlist})
+    text = (BENCHES / f"{bench}.spice").read_text()
+    run_ngspice(folder, f"{bench}.spice", {f"{bench}.spice": bench_deck(text, vdd, section, temperature),
+                                           "lw_bitcell.spice": netlist})
     return folder
 
 
-def lobes(folder, vdd):
-    """The butterfly from the two curves that the hold deck wrote into folder."""
-    sweep, q_forced = read_vectors(folder / "hold_q_forced.txt", ["v(q)", "v(qb)"])
+def lobes(folder, vdd, bench="hold"):
+    """The butterfly from the two curves that a bench deck wrote into folder."""
+    sweep, q_forced = read_vectors(folder / f"{bench}_q_forced.txt", ["v(q)", "v(qb)"])
     curve = transfer(sweep, q_forced["v(q)"], q_forced["v(qb)"])
-    sweep, qb_forced = read_vectors(folder / "hold_qb_forced.txt", ["v(q)", "v(qb)"])
+    sweep, qb_forced = read_vectors(folder / f"{bench}_qb_forced.txt", ["v(q)", "v(qb)"])
     return butterfly(curve, transfer(sweep, qb_forced["v(qb)"], qb_forced["v(q)"]), vdd)
+
+
+def run_post(script, folder, vdd, **changes):
+    """A bench's post script, started as signoff starts it: the system python3 from the project root."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
+    for name, value in changes.items():
+        if value is None:
+            environment.pop(name, None)
+        else:
+            environment[name] = value
+    return subprocess.run(["python3", f"benches/{script}"], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def printed(text):
+    """Figures printed as `name = number`."""
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text)}
+
+
+def resized(netlist, device, parameter, value):
+    """The netlist with one parameter of one device changed, so that the cell's two sides differ."""
+    text, count = re.subn(rf"(?m)^(X{device} .*\b{parameter}=)\S+", rf"\g<1>{value}", netlist)
+    assert count == 1
+    return text
+
+
+def run_seevinck(folder, netlist, section="tt", temperature=27, word_line=0):
+    """The four lobes of the Seevinck deck, at nominal and retention supply."""
+    folder.mkdir()
+    text = SEEVINCK.read_text()
+    for pattern, replacement in [(r"(?m)^(\.lib \S+) tt$", rf"\g<1> {section}"),
+                                 (r"(?m)^\.temp 27$", f".temp {temperature}"),
+                                 (r"(?m)^\.param word_line=0$", f".param word_line={word_line}")]:
+        text, count = re.subn(pattern, replacement, text)
+        assert count == 1, pattern
+    log = run_ngspice(folder, "seevinck_snm.spice", {"seevinck_snm.spice": text, "lw_bitcell.spice": netlist})
+    values = printed(log)
+    assert len(values) == 4, log
+    return values

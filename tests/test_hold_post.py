@@ -1,25 +1,15 @@
-import os
 import shutil
-import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, run_post
 
 CASE = CASES / "hold_pwl"
 FILES = ["hold_q_forced.txt", "hold_qb_forced.txt", "hold_state0.txt", "hold_state1.txt"]
 
 
 def post(folder, vdd="0.6", **changes):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
-    for name, value in changes.items():
-        if value is None:
-            environment.pop(name, None)
-        else:
-            environment[name] = value
-    # as signoff starts it: the system python3 from the project root
-    return subprocess.run(["python3", "benches/hold_post.py"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+    return run_post("hold_post.py", folder, vdd, **changes)
 
 
 @pytest.fixture

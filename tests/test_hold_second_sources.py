@@ -1,52 +1,29 @@
-import os
 import re
-import subprocess
 
 import pytest
 
-from conftest import CASES, HOLD, ROOT, bitcell_netlist, lobes, models, run_hold, run_ngspice
+from conftest import (BENCHES, bitcell_netlist, lobes, models, printed, resized, run_bench, run_ngspice, run_post,
+                      run_seevinck)
 
-SEEVINCK = CASES / "seevinck_snm.spice"
 DEVICE = re.compile(r"^X(\w+) (\S+) (\S+) (\S+) (\S+) (\S+) (.*)$", re.M)
-
-# Levels in units of VDD with Q low, WL low and both bitlines at VDD
-Q_LOW = {"BL": 1, "BLB": 1, "WL": 0, "Q": 0, "QB": 1, "VDD": 1, "VSS": 0}
-
-
-def printed(log):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", log)}
 
 
 def post(folder, vdd):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
-    result = subprocess.run(["python3", "benches/hold_post.py"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
+    result = run_post("hold_post.py", folder, str(vdd))
     assert result.returncode == 0, result.stderr
     return printed(result.stdout)
 
 
-def skewed(netlist):
-    """The cell with the right pull-down at the kit's smallest width, so that its two lobes differ."""
-    text, count = re.subn(r"(?m)^(XPDR .*\bW=)\S+", r"\g<1>0.42", netlist)
-    assert count == 1
-    return text
-
-
-def run_seevinck(folder, netlist):
-    folder.mkdir()
-    log = run_ngspice(folder, "seevinck_snm.spice",
-                      {"seevinck_snm.spice": SEEVINCK.read_text(), "lw_bitcell.spice": netlist})
-    values = printed(log)
-    assert len(values) == 4, log
-    return values
+# Levels in units of VDD with Q low, WL low and both bitlines at VDD
+Q_LOW = {"BL": 1, "BLB": 1, "WL": 0, "Q": 0, "QB": 1, "VDD": 1, "VSS": 0}
 
 
 @pytest.fixture(scope="module")
 def nominal(tmp_path_factory):
     folder = tmp_path_factory.mktemp("nominal")
     netlist = bitcell_netlist()
-    return {"hold_1.8": run_hold(folder / "hold_1.8", netlist, 1.8),
-            "hold_0.6": run_hold(folder / "hold_0.6", netlist, 0.6),
+    return {"hold_1.8": run_bench(folder / "hold_1.8", "hold", netlist, 1.8),
+            "hold_0.6": run_bench(folder / "hold_0.6", "hold", netlist, 0.6),
             "seevinck": run_seevinck(folder / "seevinck", netlist)}
 
 
@@ -65,8 +42,8 @@ def test_seevinck_agrees_with_the_hold_figure(nominal, vdd, key):
 
 
 def test_seevinck_agrees_on_each_lobe_of_a_skewed_cell(tmp_path):
-    netlist = skewed(bitcell_netlist())
-    butterfly_lobes = lobes(run_hold(tmp_path / "hold", netlist, 1.8), 1.8)
+    netlist = resized(bitcell_netlist(), "PDR", "W", 0.42)
+    butterfly_lobes = lobes(run_bench(tmp_path / "hold", "hold", netlist, 1.8), 1.8)
     seevinck = run_seevinck(tmp_path / "seevinck", netlist)
     q_low, q_high = seevinck["seevinck_nom_q_low"], seevinck["seevinck_nom_q_high"]
     assert abs(q_low - q_high) > 0.02
@@ -92,7 +69,7 @@ def off_devices(netlist):
 
 def hold_options():
     """The .option line of the hold deck, so that both decks solve with the same gmin."""
-    return re.search(r"(?m)^\.option .*$", HOLD.read_text())[0]
+    return re.search(r"(?m)^\.option .*$", (BENCHES / "hold.spice").read_text())[0]
 
 
 def off_current_deck(devices, vdd):

@@ -1,4 +1,4 @@
-"""Figures measured from simulator output: butterfly SNM, standby leakage."""
+"""Figures measured from simulator output: butterfly SNM, write trip, standby leakage."""
 
 
 class MeasureError(ValueError):

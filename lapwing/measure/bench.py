@@ -1,0 +1,41 @@
+"""What a post script reads from its run: the supply, the run folder and the deck's wrdata files."""
+
+import os
+from pathlib import Path
+
+from . import MeasureError
+from .butterfly import transfer
+from .wrdata import read_vectors
+
+NODES = ["v(q)", "v(qb)"]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def run_folder():
+    return Path(environment("SIGNOFF_DIR"))
+
+
+def supply():
+    text = environment("SIGNOFF_VDD")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD '{text}' is not a number") from None
+
+
+def curve(path, forced, read):
+    """A forced-node transfer curve from a file written as `wrdata FILE v(q) v(qb)`."""
+    sweep, vectors = read_vectors(path, NODES)
+    return transfer(sweep, vectors[forced], vectors[read])
+
+
+def butterfly_curves(folder, prefix):
+    """The Q-forced and QB-forced curves that a deck wrote as PREFIX_q_forced.txt and PREFIX_qb_forced.txt."""
+    return (curve(folder / f"{prefix}_q_forced.txt", "v(q)", "v(qb)"),
+            curve(folder / f"{prefix}_qb_forced.txt", "v(qb)", "v(q)"))

@@ -1,0 +1,88 @@
+"""Write trip of a bitcell from a bitline swept down with the word line high.
+
+The bitline on the side that holds 1 falls from VDD while the other stays at VDD, and the trip is the
+bitline voltage at which the node holding 1 falls through the other node. A cell that only flips with
+the bitline below ground trips at a negative voltage, which is its margin. A cell that has flipped at
+the sweep's first point holds no 1 to write, and one that never trips gives no figure, so both fail.
+"""
+
+from dataclasses import dataclass
+
+from . import MeasureError
+from .butterfly import STEP_LIMIT, SWEEP_TOLERANCE
+
+# The sweep's far end, as a fraction of VDD
+FLOOR = -0.5
+
+
+@dataclass(frozen=True)
+class WriteSweep:
+    bitline: tuple
+    high: tuple
+    low: tuple
+
+
+@dataclass(frozen=True)
+class WriteMargin:
+    q: float
+    qb: float
+
+    @property
+    def margin(self):
+        return min(self.q, self.qb)
+
+    @property
+    def worst(self):
+        return "q" if self.q <= self.qb else "qb"
+
+
+def write_sweep(bitline, high, low):
+    return WriteSweep(tuple(bitline), tuple(high), tuple(low))
+
+
+def check(name, sweep, vdd):
+    points = len(sweep.bitline)
+    if points < 2:
+        raise MeasureError(f"{name}: {points} points")
+    if len(sweep.high) != points or len(sweep.low) != points:
+        raise MeasureError(f"{name}: {points} bitline, {len(sweep.high)} high-node and {len(sweep.low)} low-node points")
+
+    tolerance = SWEEP_TOLERANCE * vdd
+    if abs(sweep.bitline[0] - vdd) > tolerance or abs(sweep.bitline[-1] - FLOOR * vdd) > tolerance:
+        raise MeasureError(f"{name}: bitline runs from {sweep.bitline[0]:.6g} to {sweep.bitline[-1]:.6g} V, "
+                           f"not {vdd:.6g} to {FLOOR * vdd:.6g} V")
+    for index in range(points - 1):
+        step = sweep.bitline[index] - sweep.bitline[index + 1]
+        if step <= 0:
+            raise MeasureError(f"{name}: bitline does not fall between points {index} and {index + 1}")
+        if step > STEP_LIMIT * vdd:
+            raise MeasureError(f"{name}: step of {step * 1e3:.4g} mV between points {index} and {index + 1}, "
+                               f"more than {STEP_LIMIT * vdd * 1e3:.4g} mV")
+
+
+def trip(name, sweep, vdd):
+    """The bitline voltage where the node holding 1 falls through the other one."""
+    check(name, sweep, vdd)
+    split = [high - low for high, low in zip(sweep.high, sweep.low)]
+    # A cell that reading leaves at a single point sits there with the nodes equal to within the
+    # solver's tolerance, which is no held 1 either.
+    if not split[0] > SWEEP_TOLERANCE * vdd:
+        raise MeasureError(f"{name}: the cell has flipped at the sweep's first point, bitline at "
+                           f"{sweep.bitline[0]:.6g} V, so it holds no 1 to write")
+    flipped = next((index for index, value in enumerate(split) if value <= 0), None)
+    if flipped is None:
+        raise MeasureError(f"{name}: no trip with the bitline down to {sweep.bitline[-1]:.6g} V")
+    back = next((index for index in range(flipped, len(split)) if split[index] > 0), None)
+    if back is not None:
+        raise MeasureError(f"{name}: the cell flips back at bitline {sweep.bitline[back]:.6g} V")
+
+    before, after = split[flipped - 1], split[flipped]
+    share = before / (before - after)
+    return sweep.bitline[flipped - 1] + share * (sweep.bitline[flipped] - sweep.bitline[flipped - 1])
+
+
+def write_margin(q_side, qb_side, vdd):
+    """Both trips: BL swept with Q holding 1, then BLB swept with QB holding 1."""
+    if not vdd > 0:
+        raise MeasureError(f"supply {vdd!r} V is not positive")
+    return WriteMargin(trip("BL sweep", q_side, vdd), trip("BLB sweep", qb_side, vdd))
