@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lapwing.measure import MeasureError  # noqa: E402
-from lapwing.measure.bench import NODES, butterfly_curves, run_folder, supply  # noqa: E402
+from lapwing.measure.bench import NODES, butterfly_curves, run, run_folder, supply  # noqa: E402
 from lapwing.measure.butterfly import butterfly  # noqa: E402
 from lapwing.measure.leakage import HeldState, standby  # noqa: E402
 from lapwing.measure.wrdata import read_vectors  # noqa: E402
@@ -33,7 +33,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"hold_post: {error}")
+    run("hold_post", main)

@@ -5,8 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lapwing.measure import MeasureError  # noqa: E402
-from lapwing.measure.bench import NODES, butterfly_curves, run_folder, supply  # noqa: E402
+from lapwing.measure.bench import NODES, butterfly_curves, run, run_folder, supply  # noqa: E402
 from lapwing.measure.butterfly import butterfly  # noqa: E402
 from lapwing.measure.wrdata import read_vectors  # noqa: E402
 from lapwing.measure.write import write_margin, write_sweep  # noqa: E402
@@ -29,7 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        sys.exit(f"readwrite_post: {error}")
+    run("readwrite_post", main)

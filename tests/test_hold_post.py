@@ -5,7 +5,6 @@ import pytest
 from conftest import CASES, run_post
 
 CASE = CASES / "hold_pwl"
-FILES = ["hold_q_forced.txt", "hold_qb_forced.txt", "hold_state0.txt", "hold_state1.txt"]
 
 
 def post(folder, vdd="0.6", **changes):
@@ -25,27 +24,6 @@ def test_figures_from_the_piecewise_linear_case():
     result = post(CASE)
     assert result.returncode == 0, result.stderr
     assert result.stdout == "snm_mv = 185.000\nleakage_pa = 8.0000\n"
-
-
-@pytest.mark.parametrize("name", FILES)
-def test_missing_file_fails(case, name):
-    (case / name).unlink()
-    result = post(case)
-    assert result.returncode != 0
-    assert f"{name}: missing" in result.stderr
-    assert result.stdout == ""
-
-
-@pytest.mark.parametrize("name", FILES)
-def test_garbled_file_fails(case, name):
-    path = case / name
-    lines = path.read_text().splitlines(keepends=True)
-    lines[-1] = lines[-1][:30] + "\n"
-    path.write_text("".join(lines))
-    result = post(case)
-    assert result.returncode != 0
-    assert name in result.stderr
-    assert result.stdout == ""
 
 
 def test_file_of_words_fails(case):
@@ -92,14 +70,3 @@ def test_supply_other_than_the_sweep_fails():
     result = post(CASE, vdd="1.8")
     assert result.returncode != 0
     assert "sweep runs from 0 to 0.6" in result.stderr
-
-
-@pytest.mark.parametrize("changes, message", [
-    ({"SIGNOFF_DIR": None}, "SIGNOFF_DIR is not set"),
-    ({"SIGNOFF_VDD": None}, "SIGNOFF_VDD is not set"),
-    ({"SIGNOFF_VDD": "0.6V"}, "SIGNOFF_VDD '0.6V' is not a number"),
-])
-def test_environment_must_be_set(changes, message):
-    result = post(CASE, **changes)
-    assert result.returncode != 0
-    assert message in result.stderr

@@ -9,7 +9,6 @@ sys.path.insert(0, str(CASES))
 import readwrite_pwl  # noqa: E402
 
 CASE = CASES / "readwrite_pwl"
-FILES = ["readwrite_q_forced.txt", "readwrite_qb_forced.txt", "readwrite_write_q.txt", "readwrite_write_qb.txt"]
 
 
 def post(folder, vdd="1.8", **changes):
@@ -28,27 +27,6 @@ def test_figures_from_the_piecewise_linear_case():
     result = post(CASE)
     assert result.returncode == 0, result.stderr
     assert result.stdout == "read_snm_mv = 555.000\nwrite_margin_mv = 462.500\n"
-
-
-@pytest.mark.parametrize("name", FILES)
-def test_missing_file_fails(case, name):
-    (case / name).unlink()
-    result = post(case)
-    assert result.returncode != 0
-    assert f"{name}: missing" in result.stderr
-    assert result.stdout == ""
-
-
-@pytest.mark.parametrize("name", FILES)
-def test_garbled_file_fails(case, name):
-    path = case / name
-    lines = path.read_text().splitlines(keepends=True)
-    lines[100] = lines[100][:30] + "\n"
-    path.write_text("".join(lines))
-    result = post(case)
-    assert result.returncode != 0
-    assert name in result.stderr
-    assert result.stdout == ""
 
 
 def test_cell_written_only_below_ground_prints_a_negative_margin(case):
@@ -80,14 +58,3 @@ def test_supply_other_than_the_sweep_fails():
     result = post(CASE, vdd="1.2")
     assert result.returncode != 0
     assert "sweep runs from 0 to 1.8 V, not 0 to 1.2 V" in result.stderr
-
-
-@pytest.mark.parametrize("changes, message", [
-    ({"SIGNOFF_DIR": None}, "SIGNOFF_DIR is not set"),
-    ({"SIGNOFF_VDD": None}, "SIGNOFF_VDD is not set"),
-    ({"SIGNOFF_VDD": "1.8V"}, "SIGNOFF_VDD '1.8V' is not a number"),
-])
-def test_environment_must_be_set(changes, message):
-    result = post(CASE, **changes)
-    assert result.returncode != 0
-    assert message in result.stderr

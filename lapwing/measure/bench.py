@@ -1,6 +1,7 @@
 """What a post script reads from its run: the supply, the run folder and the deck's wrdata files."""
 
 import os
+import sys
 from pathlib import Path
 
 from . import MeasureError
@@ -39,3 +40,11 @@ def butterfly_curves(folder, prefix):
     """The Q-forced and QB-forced curves that a deck wrote as PREFIX_q_forced.txt and PREFIX_qb_forced.txt."""
     return (curve(folder / f"{prefix}_q_forced.txt", "v(q)", "v(qb)"),
             curve(folder / f"{prefix}_qb_forced.txt", "v(qb)", "v(q)"))
+
+
+def run(name, main):
+    """Run a post script's main, turning a measurement error into a failed run with its reason."""
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")

@@ -67,6 +67,26 @@ def transfer(sweep, forced, read):
     return Transfer(tuple(sweep), tuple(forced), tuple(read))
 
 
+def check_ends(name, what, values, start, end, vdd):
+    tolerance = SWEEP_TOLERANCE * vdd
+    if abs(values[0] - start) > tolerance or abs(values[-1] - end) > tolerance:
+        raise MeasureError(f"{name}: {what} runs from {values[0]:.6g} to {values[-1]:.6g} V, "
+                           f"not {start:.6g} to {end:.6g} V")
+
+
+def check_steps(name, what, values, vdd, rising=True):
+    for index in range(len(values) - 1):
+        step = values[index + 1] - values[index]
+        if not rising:
+            step = -step
+        if step <= 0:
+            raise MeasureError(f"{name}: {what} does not {'rise' if rising else 'fall'} "
+                               f"between points {index} and {index + 1}")
+        if step > STEP_LIMIT * vdd:
+            raise MeasureError(f"{name}: step of {step * 1e3:.4g} mV between points {index} and {index + 1}, "
+                               f"more than {STEP_LIMIT * vdd * 1e3:.4g} mV")
+
+
 def check(name, curve, vdd):
     points = len(curve.sweep)
     if points < 2:
@@ -74,20 +94,11 @@ def check(name, curve, vdd):
     if len(curve.forced) != points or len(curve.read) != points:
         raise MeasureError(f"{name}: {points} sweep, {len(curve.forced)} forced and {len(curve.read)} read points")
 
-    tolerance = SWEEP_TOLERANCE * vdd
-    if abs(curve.sweep[0]) > tolerance or abs(curve.sweep[-1] - vdd) > tolerance:
-        raise MeasureError(f"{name}: sweep runs from {curve.sweep[0]:.6g} to {curve.sweep[-1]:.6g} V, not 0 to {vdd:.6g} V")
+    check_ends(name, "sweep", curve.sweep, 0.0, vdd, vdd)
     for index, (source, node) in enumerate(zip(curve.sweep, curve.forced)):
-        if abs(node - source) > tolerance:
+        if abs(node - source) > SWEEP_TOLERANCE * vdd:
             raise MeasureError(f"{name}: point {index}: forced node at {node:.6g} V does not follow the sweep at {source:.6g} V")
-
-    for index in range(points - 1):
-        step = curve.forced[index + 1] - curve.forced[index]
-        if step <= 0:
-            raise MeasureError(f"{name}: forced node does not rise between points {index} and {index + 1}")
-        if step > STEP_LIMIT * vdd:
-            raise MeasureError(f"{name}: step of {step * 1e3:.4g} mV between points {index} and {index + 1}, "
-                               f"more than {STEP_LIMIT * vdd * 1e3:.4g} mV")
+    check_steps(name, "forced node", curve.forced, vdd)
 
     lowest = curve.read[0]
     for index, value in enumerate(curve.read):

@@ -9,7 +9,7 @@ the sweep's first point holds no 1 to write, and one that never trips gives no f
 from dataclasses import dataclass
 
 from . import MeasureError
-from .butterfly import STEP_LIMIT, SWEEP_TOLERANCE
+from .butterfly import SWEEP_TOLERANCE, check_ends, check_steps
 
 # The sweep's far end, as a fraction of VDD
 FLOOR = -0.5
@@ -47,17 +47,8 @@ def check(name, sweep, vdd):
     if len(sweep.high) != points or len(sweep.low) != points:
         raise MeasureError(f"{name}: {points} bitline, {len(sweep.high)} high-node and {len(sweep.low)} low-node points")
 
-    tolerance = SWEEP_TOLERANCE * vdd
-    if abs(sweep.bitline[0] - vdd) > tolerance or abs(sweep.bitline[-1] - FLOOR * vdd) > tolerance:
-        raise MeasureError(f"{name}: bitline runs from {sweep.bitline[0]:.6g} to {sweep.bitline[-1]:.6g} V, "
-                           f"not {vdd:.6g} to {FLOOR * vdd:.6g} V")
-    for index in range(points - 1):
-        step = sweep.bitline[index] - sweep.bitline[index + 1]
-        if step <= 0:
-            raise MeasureError(f"{name}: bitline does not fall between points {index} and {index + 1}")
-        if step > STEP_LIMIT * vdd:
-            raise MeasureError(f"{name}: step of {step * 1e3:.4g} mV between points {index} and {index + 1}, "
-                               f"more than {STEP_LIMIT * vdd * 1e3:.4g} mV")
+    check_ends(name, "bitline", sweep.bitline, vdd, FLOOR * vdd, vdd)
+    check_steps(name, "bitline", sweep.bitline, vdd, rising=False)
 
 
 def trip(name, sweep, vdd):
