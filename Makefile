@@ -8,7 +8,7 @@ KITS := sky130
 CONFIGURATIONS := $(foreach kit,$(KITS),signoff/lapwing_$(kit).toml)
 SOURCES := $(shell find lapwing -name '*.py' -o -name '*.j2')
 
-.PHONY: all venv layouts test signoff clean
+.PHONY: all venv layouts test signoff report clean
 
 all: layouts
 
@@ -17,7 +17,7 @@ venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	$(SYSTEM_PYTHON) -m venv $(VENV)
-	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test,report]'
 	touch $@
 
 # layouts and schematics
@@ -35,6 +35,10 @@ signoff: layouts
 	status=0; for configuration in $(CONFIGURATIONS); do \
 	    PATH="$(abspath $(VENV))/bin:$$PATH" signoff run $$configuration || status=1; \
 	done; exit $$status
+
+# static stability report of the last signoff run
+report: | $(VENV)/.installed
+	$(PYTHON) -m lapwing.views.stability sky130 build/signoff/lapwing_sky130 doc
 
 clean:
 	rm -rf build

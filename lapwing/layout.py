@@ -40,4 +40,7 @@ class Drawing:
         return box.width() * box.height() * 1e-6
 
     def write(self, path):
-        self.layout.write(str(path))
+        # without timestamps, so that the same drawing always gives the same file
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)

@@ -1,0 +1,1 @@
+"""Documents generated from signoff runs."""
