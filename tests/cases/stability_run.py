@@ -10,11 +10,12 @@ import random
 import tomllib
 from pathlib import Path
 
+from readwrite_pwl import VDD, inverter, row
+
 ROOT = Path(__file__).resolve().parent.parent.parent
 FOLDER = Path(__file__).parent / "stability_run"
 LIMITS = ROOT / "signoff" / "lapwing_sky130.limits.toml"
 
-VDD = 1.8
 STEP = 0.005
 
 # Input voltages where each output of the hold butterfly starts and ends its fall
@@ -45,16 +46,6 @@ STRETCH = {"standby_leakage_hot": ("ff_hot vdd=0.6", 4810.5), "standby_leakage_f
 # Project files that the tests copy into the run, standing for the files that signoff records
 INPUTS = [f"tests/cases/hold_pwl/hold_{side}_forced.txt" for side in ("q", "qb")] + [
     f"tests/cases/readwrite_pwl/readwrite_{name}.txt" for name in ("q_forced", "qb_forced", "write_q", "write_qb")]
-
-
-def inverter(start, end):
-    gain = VDD / (end - start)
-    return lambda vin: VDD if vin <= start else 0.0 if vin >= end else gain * (end - vin)
-
-
-def row(sweep, q, qb):
-    # as ngspice wrdata spaces its columns
-    return "".join(f"{value: .10e} " for value in (sweep, q, sweep, qb)) + "\n"
 
 
 def main():
