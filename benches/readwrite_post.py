@@ -5,23 +5,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lapwing.measure.bench import NODES, butterfly_curves, run, run_folder, supply  # noqa: E402
+from lapwing.measure.bench import butterfly_curves, run, run_folder, supply, write_sweeps  # noqa: E402
 from lapwing.measure.butterfly import butterfly  # noqa: E402
-from lapwing.measure.wrdata import read_vectors  # noqa: E402
-from lapwing.measure.write import write_margin, write_sweep  # noqa: E402
-
-
-def sweep(folder, name, high, low):
-    bitline, vectors = read_vectors(folder / name, NODES)
-    return write_sweep(bitline, vectors[high], vectors[low])
+from lapwing.measure.write import write_margin  # noqa: E402
 
 
 def main():
     folder = run_folder()
     vdd = supply()
     lobes = butterfly(*butterfly_curves(folder, "readwrite"), vdd)
-    trips = write_margin(sweep(folder, "readwrite_write_q.txt", "v(q)", "v(qb)"),
-                         sweep(folder, "readwrite_write_qb.txt", "v(qb)", "v(q)"), vdd)
+    trips = write_margin(*write_sweeps(folder, "readwrite"), vdd)
 
     print(f"read_snm_mv = {lobes.snm * 1e3:.3f}")
     print(f"write_margin_mv = {trips.margin * 1e3:.3f}")

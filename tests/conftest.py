@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from lapwing.measure.butterfly import butterfly, transfer
-from lapwing.measure.wrdata import read_vectors
+from lapwing.measure.bench import butterfly_curves
+from lapwing.measure.butterfly import butterfly
 from lapwing.netlist import schematic
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -73,10 +73,7 @@ def run_bench(folder, bench, netlist, vdd, section="tt", temperature=27):
 
 def lobes(folder, vdd, bench="hold"):
     """The butterfly from the two curves that a bench deck wrote into folder."""
-    sweep, q_forced = read_vectors(folder / f"{bench}_q_forced.txt", ["v(q)", "v(qb)"])
-    curve = transfer(sweep, q_forced["v(q)"], q_forced["v(qb)"])
-    sweep, qb_forced = read_vectors(folder / f"{bench}_qb_forced.txt", ["v(q)", "v(qb)"])
-    return butterfly(curve, transfer(sweep, qb_forced["v(qb)"], qb_forced["v(q)"]), vdd)
+    return butterfly(*butterfly_curves(folder, bench), vdd)
 
 
 def run_post(script, folder, vdd, **changes):

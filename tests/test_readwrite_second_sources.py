@@ -2,9 +2,9 @@ import pytest
 
 from conftest import (CASES, bench_deck, bitcell_netlist, lobes, resized, run_bench, run_ngspice,
                       run_seevinck)
-from lapwing.measure.bench import NODES
+from lapwing.measure.bench import write_sweeps
 from lapwing.measure.wrdata import read_vectors
-from lapwing.measure.write import trip, write_sweep
+from lapwing.measure.write import write_margin
 
 RAMP = CASES / "write_ramp.spice"
 VDD = 1.8
@@ -19,19 +19,14 @@ def ramp_trip(bitline, high, low):
     return bitline[index - 1] + share * (bitline[index] - bitline[index - 1])
 
 
-def dc_trip(folder, name, high, low):
-    bitline, vectors = read_vectors(folder / name, NODES)
-    return trip(name, write_sweep(bitline, vectors[high], vectors[low]), VDD)
-
-
 def test_transient_ramp_agrees_with_the_write_sweep(tmp_path):
     # A longer PUR makes QB easier to pull down, so the two sides trip apart. At fs hot, the corner
     # where the cell is hardest to write, at 1.4 mV a nanosecond the cell lags the ramp by a few
     # millivolts at most, and the sweep's 5 mV steps add as much again.
     netlist = resized(bitcell_netlist(), "PUR", "L", 0.3)
     folder = run_bench(tmp_path / "readwrite", "readwrite", netlist, VDD, "fs", 125)
-    dc = {"q": dc_trip(folder, "readwrite_write_q.txt", "v(q)", "v(qb)"),
-          "qb": dc_trip(folder, "readwrite_write_qb.txt", "v(qb)", "v(q)")}
+    trips = write_margin(*write_sweeps(folder, "readwrite"), VDD)
+    dc = {"q": trips.q, "qb": trips.qb}
 
     ramp_folder = tmp_path / "ramp"
     ramp_folder.mkdir()

@@ -7,6 +7,7 @@ from pathlib import Path
 from . import MeasureError
 from .butterfly import transfer
 from .wrdata import read_vectors
+from .write import write_sweep
 
 NODES = ["v(q)", "v(qb)"]
 
@@ -40,6 +41,16 @@ def butterfly_curves(folder, prefix):
     """The Q-forced and QB-forced curves that a deck wrote as PREFIX_q_forced.txt and PREFIX_qb_forced.txt."""
     return (curve(folder / f"{prefix}_q_forced.txt", "v(q)", "v(qb)"),
             curve(folder / f"{prefix}_qb_forced.txt", "v(qb)", "v(q)"))
+
+
+def write_sweeps(folder, prefix):
+    """The BL sweep with Q holding 1 and the BLB sweep with QB holding 1, from PREFIX_write_q.txt and
+    PREFIX_write_qb.txt."""
+    sweeps = []
+    for side, high, low in (("q", "v(q)", "v(qb)"), ("qb", "v(qb)", "v(q)")):
+        bitline, vectors = read_vectors(folder / f"{prefix}_write_{side}.txt", NODES)
+        sweeps.append(write_sweep(bitline, vectors[high], vectors[low]))
+    return tuple(sweeps)
 
 
 def run(name, main):

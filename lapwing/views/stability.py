@@ -29,10 +29,9 @@ from matplotlib.patches import Rectangle
 
 from lapwing import kits
 from lapwing.measure import MeasureError
-from lapwing.measure.bench import NODES, butterfly_curves
+from lapwing.measure.bench import butterfly_curves, write_sweeps
 from lapwing.measure.butterfly import butterfly
-from lapwing.measure.wrdata import read_vectors
-from lapwing.measure.write import write_margin, write_sweep
+from lapwing.measure.write import write_margin
 from lapwing.sizing import chosen
 
 CORNER_ROWS = ["hold_snm", "read_snm", "write_margin", "hold_snm_retention_corners"]
@@ -343,17 +342,11 @@ def worst_butterfly(run, row):
     return curves, lobes
 
 
-def sweep(folder, name, high, low):
-    bitline, vectors = read_vectors(folder / name, NODES)
-    return write_sweep(bitline, vectors[high], vectors[low])
-
-
 def worst_sweeps(run, row):
     point = row.worst
     folder = bench_folder(run, row, point)
     try:
-        sweeps = (sweep(folder, f"{bench(row)}_write_q.txt", "v(q)", "v(qb)"),
-                  sweep(folder, f"{bench(row)}_write_qb.txt", "v(qb)", "v(q)"))
+        sweeps = write_sweeps(folder, bench(row))
         trips = write_margin(*sweeps, point.supply)
     except MeasureError as error:
         raise ReportError(f"no write sweep of {row.name} at {point.where}: {error}; run make signoff again") from None
