@@ -105,7 +105,8 @@ Results
 -------
 
 All figures below are from ``signoff run signoff/lapwing_sky130.toml`` on the Magic-extracted
-layout, at the commit that added this note.
+layout, at commit 7caade9, which added the read SNM and write margin rows. The hold figures there
+are the same, to the last printed digit, as at the commit that first added this note.
 
 ==========================================  ==========  ==================  ===========
 Row                                         Worst       Where               Limit
