@@ -4,11 +4,11 @@
 SYSTEM_PYTHON ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-KITS := sky130
-CONFIGURATIONS := $(foreach kit,$(KITS),signoff/lapwing_$(kit).toml)
+KITS := sky130 ihp-sg13g2
+CONFIGURATIONS := signoff/lapwing_sky130.toml signoff/lapwing_ihp.toml
 SOURCES := $(shell find lapwing -name '*.py' -o -name '*.j2')
 
-.PHONY: all venv layouts test signoff report clean
+.PHONY: all venv layouts test rules signoff report clean
 
 all: layouts
 
@@ -30,6 +30,18 @@ build/.built-%: $(SOURCES) | $(VENV)/.installed
 
 test: layouts
 	$(PYTHON) -m pytest -q tests
+
+# our own SG13G2 rule checks, one report for each layout and check
+rules: layouts
+	@set -- build/gds/ihp-sg13g2/*.gds; \
+	if [ ! -e "$$1" ]; then echo "rules: no layout matches build/gds/ihp-sg13g2/*.gds" >&2; exit 1; fi; \
+	mkdir -p build/rules; rm -f build/rules/*.txt; status=0; \
+	for layout in "$$@"; do \
+	    for check in lu_b wide_metal; do \
+	        $(PYTHON) rules/$$check.py "$$layout" "build/rules/$$(basename "$$layout" .gds).$$check.txt" || status=1; \
+	    done; \
+	done; \
+	exit $$status
 
 signoff: layouts
 	status=0; for configuration in $(CONFIGURATIONS); do \

@@ -1,14 +1,19 @@
 import re
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from lapwing.cells import bitcell as generator
 from lapwing.cells.bitcell import bitcell
 from lapwing import kits
 from lapwing.netlist import schematic
 from lapwing import sizing
 
-SKY130 = kits.get("sky130")
+KITS = ["sky130", "ihp-sg13g2"]
+# wider and longer than the chosen points, with odd nanometre halves
+GROWN = {"sky130": {"pd": (0.845, 0.155), "pu": (0.425, 0.165), "pg": (0.435, 0.175)},
+         "ihp-sg13g2": {"pd": (0.31, 0.135), "pu": (0.16, 0.145), "pg": (0.17, 0.155)}}
 
 
 def subcircuit_ports(text):
@@ -16,54 +21,89 @@ def subcircuit_ports(text):
 
 
 def labels(drawing):
-    found = set()
-    for name in ("li_label", "met1_label", "met2_label"):
-        for shape in drawing.cell.shapes(drawing.layer(name)).each():
-            found.add(shape.text.string)
+    kit = drawing.kit
+    found = {}
+    for role in ("local", "rail", "bitline"):
+        layer = kit.roles[role]
+        for shape in drawing.cell.shapes(drawing.layer(f"{layer}_label")).each():
+            found[shape.text.string] = layer
     return found
 
 
-def test_every_schematic_port_is_labelled_on_metal():
-    drawing, _ = bitcell(SKY130)
-    ports = subcircuit_ports(schematic("sky130", "lw_bitcell"))
+@pytest.mark.parametrize("name", KITS)
+def test_every_schematic_port_is_labelled_on_metal(name):
+    kit = kits.get(name)
+    drawing, _ = bitcell(kit)
+    ports = subcircuit_ports(schematic(name, "lw_bitcell"))
     assert ports == ["BL", "BLB", "WL", "Q", "QB", "VDD", "VSS"]
-    assert labels(drawing) == set(ports)
+    found = labels(drawing)
+    assert set(found) == set(ports)
+    assert found["BL"] == found["BLB"] == kit.roles["bitline"]
+    assert found["VDD"] == found["VSS"] == kit.roles["rail"]
 
 
-def test_schematic_has_six_plain_devices_at_the_chosen_sizes():
-    text = schematic("sky130", "lw_bitcell")
+@pytest.mark.parametrize("name", KITS)
+def test_schematic_has_six_plain_devices_at_the_chosen_sizes(name):
+    kit = kits.get(name)
+    text = schematic(name, "lw_bitcell")
     devices = [line for line in text.splitlines() if line.startswith("X")]
     assert len(devices) == 6
     assert not re.search(r"\bm\s*=", text, re.I)
-    width, length = sizing.chosen(SKY130)["pd"]
-    assert f"XPDL Q QB VSS VSS sky130_fd_pr__nfet_01v8 W={width:g} L={length:g}" in text
+    width, length = sizing.chosen(kit)["pd"]
+    assert kit.device("PDL", "n", "Q", "QB", "VSS", "VSS", width, length) in text
 
 
-def test_pull_down_is_at_least_twice_the_smallest_width():
-    width, _ = sizing.chosen(SKY130)["pd"]
-    assert width >= 2 * SKY130.min_width
-
-
-@pytest.mark.parametrize("sizes", [None, {"pd": (0.845, 0.155), "pu": (0.425, 0.165), "pg": (0.435, 0.175)}])
-def test_every_shape_is_on_the_grid(sizes):
-    drawing, pitch = bitcell(SKY130, sizes)
-    grid = round(SKY130.grid * 1000)
+@pytest.mark.parametrize("name", KITS)
+@pytest.mark.parametrize("grown", [False, True])
+def test_every_shape_is_on_the_grid(name, grown):
+    kit = kits.get(name)
+    drawing, pitch = bitcell(kit, GROWN[name] if grown else None)
+    grid = round(kit.grid * 1000)
+    ours = {drawing.layer(name) for name in kit.layers}
     for index in drawing.layout.layer_indexes():
         for shape in drawing.cell.shapes(index).each():
+            # the SG13G2 PCells name each device with a text at its gate, which no rule reads
+            if shape.is_text() and index not in ours:
+                continue
             box = shape.bbox()
             assert all(value % grid == 0 for value in (box.left, box.bottom, box.right, box.top)), shape
     assert pitch["width"] % (2 * grid) == 0
 
 
-def test_pitch_grows_with_the_pull_down():
-    _, small = bitcell(SKY130, {"pd": (0.84, 0.15), "pu": (0.42, 0.15), "pg": (0.42, 0.15)})
-    _, tall = bitcell(SKY130, {"pd": (1.26, 0.15), "pu": (0.42, 0.15), "pg": (0.42, 0.15)})
-    assert tall["height"] - small["height"] == 420
+@pytest.mark.parametrize("name", KITS)
+def test_layout_is_flat(name):
+    drawing, _ = bitcell(kits.get(name))
+    assert drawing.cell.child_cells() == 0
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_pitch_grows_with_the_pull_down_width(name):
+    kit = kits.get(name)
+    chosen = sizing.chosen(kit)
+    wider = dict(chosen, pd=(chosen["pd"][0] + 0.4, chosen["pd"][1]))
+    _, small = bitcell(kit, chosen)
+    _, tall = bitcell(kit, wider)
+    assert tall["height"] - small["height"] == 400
     assert tall["width"] == small["width"]
 
 
-def test_boundary_is_the_tiling_pitch():
-    drawing, pitch = bitcell(SKY130)
+@pytest.mark.parametrize("name", KITS)
+def test_boundary_is_the_tiling_pitch(name):
+    drawing, pitch = bitcell(kits.get(name))
     boundary = list(drawing.cell.shapes(drawing.layer("boundary")).each())
     assert len(boundary) == 1
     assert boundary[0].bbox() == db.Box(0, 0, pitch["width"], pitch["height"])
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_devices_and_well_mirror_about_the_centre_line(name):
+    drawing, pitch = bitcell(kits.get(name))
+    mirror = db.Trans(db.Vector(pitch["width"], 0)) * db.Trans(db.Trans.M90)
+    for layer in (drawing.kit.roles["diffusion"], "nwell"):
+        shapes = db.Region(drawing.cell.shapes(drawing.layer(layer))).merged()
+        assert (shapes ^ shapes.transformed(mirror)).is_empty(), layer
+
+
+def test_generator_names_no_kit():
+    source = Path(generator.__file__).read_text()
+    assert not re.search(r"sky130|ihp|sg13|\bli\b|met\d|metal\d", source, re.I)

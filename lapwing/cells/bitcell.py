@@ -1,179 +1,219 @@
-"""The 6T bitcell, drawn in the logic rules of the kit.
+"""The 6T bitcell, drawn from the kit's own devices in its ordinary logic rules.
 
-The two inverters sit side by side and mirror about the cell's vertical centre line. Pull-downs lie in an
-n-diffusion row, pull-ups in a p-diffusion row above it, both with vertical gates, and each access device hangs
-below its storage node with the word line as one horizontal poly line. The cross-coupling runs through two
-poly branches at different heights in the gap between the rows. A substrate tap row along the bottom edge and
-an n-well tap row along the top edge are centred on the boundary, so mirrored neighbours share them.
+Every device is a part from the kit's drawer, so one floorplan serves both kits. Pull-downs sit in an n row and
+pull-ups in a p row above it, each inverter's two gates on one vertical poly line, and each access device lies
+turned below its storage node with the word line as one horizontal poly line. The cross-coupling runs through
+two poly branches at different heights between the rows. A substrate tap along the bottom edge and an n-well
+tap along the top edge are centred on the boundary, so mirrored neighbours share them.
 """
 
 from lapwing import sizing
 from lapwing.devices import check_size
-from lapwing.devices import sky130 as contacts
-from lapwing.layout import Drawing
+from lapwing.layout import Drawing, moved, placement
 
-#        x=0                  Wc/2                  x=Wc
-#   Hc   ==== n-tap row, li rail, met1 VDD rail =========
-#        VDD | PUL | Q             QB | PUR | VDD      p row
-#              |     Q jog ---- ext R ----|             row 2
-#              |---- ext L ---- QB jog    |             row 1
-#        VSS | PDL | Q             QB | PDR | VSS      n row
-#        WL  ======== word line poly =========== WL
-#                   BL                BLB
-#   0    ==== p-tap row, li rail, met1 VSS rail =========
-
-
-def nanometres(size):
-    width, length = size
-    return round(width * 1000), round(length * 1000)
+#        x=0                    Wc/2                  x=Wc
+#   Hc   ==== n tap, VDD rail ==================================
+#          VDD | PUL | Q                   QB | PUR | VDD       p row
+#                |     Q jog ------ branch R -----|             row 2
+#                |----- branch L ------ QB jog    |             row 1
+#          VSS | PDL | Q                   QB | PDR | VSS       n row
+#              strap   PGL                 PGR   strap
+#   WL ===============  word line poly  ===================== WL
+#                      BL                  BLB
+#   0    ==== substrate tap, VSS rail ==========================
 
 
 def bitcell(kit, sizes=None):
     sizes = sizes or sizing.chosen(kit)
     for name in ("pd", "pu", "pg"):
         check_size(kit, *sizes[name])
-    pd_width, pd_length = nanometres(sizes["pd"])
-    pu_width, pu_length = nanometres(sizes["pu"])
-    pg_width, pg_length = nanometres(sizes["pg"])
+    drawer = kit.devices()
+    roles = kit.roles
+    diffusion, local, rail, bitline = roles["diffusion"], roles["local"], roles["rail"], roles["bitline"]
     rule = kit.nm
     grid = round(kit.grid * 1000)
-    half_licon = rule("licon") // 2
-    pad_long = half_licon + rule("poly_around_licon_end")
-    pad_short = half_licon + rule("poly_around_licon")
-    li_end = half_licon + rule("li_around_licon_end")
-    longest = max(pd_length, pu_length)
 
-    def on_grid(value):
-        return value // grid * grid
+    def up(value):
+        return -(-value // grid) * grid
 
-    # columns of the left half
-    gate_left = half_licon + rule("licon_gate_space")
-    contact_x = gate_left + longest + rule("licon_gate_space") + half_licon
-    strip_left = gate_left + pd_length + rule("poly_diff_space")
-    strip_right = strip_left + pg_width
-    bitline_x = on_grid((strip_left + strip_right) // 2)
-    drain_right = max(strip_right, contact_x + half_licon + rule("diff_around_licon"))
-    pdrain_right = contact_x + half_licon + rule("diff_around_licon")
-    cross_x = gate_left + longest + rule("poly_space") + pad_long
-    width = max(2 * drain_right + rule("diff_space"),
-                cross_x + li_end + rule("li_space") + contact_x + half_licon)
-    width = -(-width // (2 * grid)) * 2 * grid
-    outer = half_licon + rule("diff_around_licon")
-
-    # rows from the bottom edge
-    tap_half = half_licon + rule("diff_around_licon")
-    strip_bottom = tap_half + rule("diff_space")
-    bitline_y = strip_bottom + rule("diff_around_licon_end") + half_licon
-    wordline_bottom = bitline_y + half_licon + rule("licon_gate_space")
-    wordline_top = wordline_bottom + pg_length
-    wordline_y = on_grid((wordline_bottom + wordline_top) // 2)
-    n_bottom = max(wordline_top, wordline_y + pad_short) + rule("poly_space") + rule("poly_endcap")
-    n_top = n_bottom + pd_width
-    n_contact_y = on_grid(n_bottom + pd_width // 2)
-    row1_y = n_top + rule("polycontact_ndiff_space") + half_licon
-    row2_y = row1_y + 2 * pad_short + rule("poly_space")
-    p_bottom = row2_y + half_licon + rule("polycontact_pdiff_space")
-    p_top = p_bottom + pu_width
-    p_contact_y = on_grid(p_bottom + pu_width // 2)
-    ntap_bottom = p_top + rule("diff_space")
-    height = ntap_bottom + tap_half
-    nwell_bottom = n_top + rule("ndiff_nwell_space")
-    implant_split = on_grid((p_top + ntap_bottom) // 2)
+    def centre(box):
+        return ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
 
     drawing = Drawing(kit, "lw_bitcell")
 
+    # parts
+    pd = drawer.device(drawing, "n", *sizes["pd"])
+    pu = drawer.device(drawing, "p", *sizes["pu"])
+    pg = drawer.device(drawing, "n", *sizes["pg"])
+    word_contact = drawer.gate_contact(drawing)
+    cross_contact = drawer.gate_contact(drawing, joined=True)
+    to_rail = drawer.via_stack(drawing, local)
+    to_bitline = drawer.via_stack(drawing, rail)
+    extent = drawing.extent
+    pd_diff, pu_diff = extent(pd, diffusion), extent(pu, diffusion)
+    pg_diff = extent(pg, diffusion, rotation=90)
+    pd_poly, pu_poly = extent(pd, "poly"), extent(pu, "poly")
+    pg_poly = extent(pg, "poly", rotation=90)
+    pu_well = extent(pu, "nwell")
+    pu_implant = extent(pu, roles["p_implant"])
+    contact_poly = extent(cross_contact, "poly")
+    contact_cut = extent(cross_contact, roles["contact"])
+    contact_local = extent(cross_contact, local)
+    word_local = extent(word_contact, local)
+    rail_landing = extent(to_rail, rail)
+    bitline_landing = extent(to_bitline, bitline)
+    to_rail_local = extent(to_rail, local)
+    pg_turned = {name: {layer: moved(box, placement(0, 0, 90, False)) for layer, box in shapes.items()}
+                 for name, shapes in pg.terminals.items()}
+    pg_locals = [shapes[local] for shapes in pg_turned.values() if local in shapes]
+
+    # columns of the left half
+    # Where the drawer lets diffusion merge, each source sits on the boundary and is shared with the
+    # mirrored neighbour, as are the taps. Otherwise every device keeps half a spacing from the boundary.
+    if drawer.SHARES_DIFFUSION:
+        pull_down_x = -centre(pd.terminals["source"][local])[0]
+        pull_up_x = -centre(pu.terminals["source"][local])[0]
+    else:
+        half_diff_space = up(rule("diff_space") // 2 + rule("diff_space") % 2)
+        pull_down_x = pull_up_x = up(max(
+            half_diff_space - pd_diff[0], half_diff_space - pu_diff[0],
+            rule(f"{local}_space") // 2 - pd.terminals["source"][local][0],
+            rule(f"{local}_space") // 2 - pu.terminals["source"][local][0],
+            rule(f"{rail}_space") // 2 - centre(pd.terminals["source"][local])[0] - rail_landing[0],
+            rule(f"{rail}_space") // 2 - centre(pu.terminals["source"][local])[0] - rail_landing[0]))
+    gate_left = min(pull_down_x + pd_poly[0], pull_up_x + pu_poly[0])
+    gate_right = max(pull_down_x + pd_poly[2], pull_up_x + pu_poly[2])
+    # The access device moves clear of the pull-down's gate only where that gate's end comes within the
+    # poly-to-diffusion space of it.
+    access_x = pull_down_x + centre(pd.terminals["drain"][local])[0]
+    if rule("diff_space") - (pd_diff[1] - pd_poly[1]) < rule("poly_diff_space"):
+        access_x = max(access_x, pull_down_x + pd_poly[2] + rule("poly_diff_space") - pg_diff[0])
+    # clear of the word-line contact on the boundary
+    access_x = up(max(access_x, contact_cut[2] + rule("polycontact_ndiff_space") - pg_diff[0],
+                      word_local[2] + rule(f"{local}_space") - min(box[0] for box in pg_locals),
+                      word_local[2] + rule(f"{local}_space") - to_rail_local[0]))
+    drains = [moved_box(pd.terminals["drain"][local], pull_down_x, 0),
+              moved_box(pu.terminals["drain"][local], pull_up_x, 0),
+              moved_box(pg_turned["drain"][local], access_x, 0)]
+    storage_left = min(box[0] for box in drains)
+    storage_right = max(box[2] for box in drains)
+    cross_x = up(gate_right + rule("poly_space") + contact_poly[2])
+    width = max(2 * (pull_down_x + pd_diff[2]) + rule("diff_space"),
+                2 * (pull_up_x + pu_diff[2]) + rule("diff_space"),
+                2 * (access_x + pg_diff[2]) + rule("diff_space"),
+                2 * storage_right + rule(f"{local}_space"),
+                storage_right + rule(f"{local}_space") + cross_x + contact_local[2],
+                2 * (access_x + bitline_landing[2]) + rule(f"{bitline}_space"))
+    width = -(-width // (2 * grid)) * 2 * grid
+    taps = (0, width // 2, width)
+    bottom_tap = drawer.tap_row(drawing, "p", width, taps)
+    top_tap = drawer.tap_row(drawing, "n", width, taps)
+    (bottom_diff,) = bottom_tap.terminals["diffusion"].values()
+    (top_diff,) = top_tap.terminals["diffusion"].values()
+    bottom_local, bottom_rail = extent(bottom_tap, local), extent(bottom_tap, rail)
+    top_local = extent(top_tap, local)
+
+    # rows from the bottom edge
+    bitline_contact = centre(pg_turned["source"][local])[1]
+    landing_bottom = min(rail_landing[1], extent(to_bitline, rail)[1])
+    access_y = up(max(bottom_diff[3] + rule("ptap_ndiff_space") - pg_diff[1],
+                      bottom_local[3] + rule(f"{local}_space") - min(pg_turned["source"][local][1],
+                                                                     bitline_contact + to_rail_local[1]),
+                      bottom_rail[3] + rule(f"{rail}_space") - bitline_contact - landing_bottom,
+                      bottom_local[3] + rule(f"{local}_space") - word_local[1],
+                      bottom_diff[3] + max(rule("polycontact_ndiff_space") - contact_cut[1],
+                                           rule("poly_diff_space") - contact_poly[1])))
+    wordline_bottom, wordline_top = access_y + pg_poly[1], access_y + pg_poly[3]
+    pull_down_y = up(max(access_y + pg_diff[3] + rule("diff_space") - pd_diff[1],
+                    max(wordline_top, access_y + contact_poly[3]) + rule("poly_space") - pd_poly[1]))
+    n_top = pull_down_y + pd_diff[3]
+    row1_y = up(n_top + max(rule("polycontact_ndiff_space") - contact_cut[1],
+                            rule("poly_diff_space") - contact_poly[1]))
+    row2_y = up(row1_y + max(contact_poly[3] - contact_poly[1] + rule("poly_space"),
+                             contact_local[3] - contact_local[1] + rule(f"{local}_space")))
+    p_bottom = max(row2_y + max(contact_cut[3] + rule("polycontact_pdiff_space"),
+                                contact_poly[3] + rule("poly_diff_space")),
+                   n_top + rule("ndiff_nwell_space") + pu_diff[1] - pu_well[1])
+    pull_up_y = up(p_bottom - pu_diff[1])
+    p_top = pull_up_y + pu_diff[3]
+    pull_up_local_top = pull_up_y + max(pu.terminals[name][local][3] for name in ("source", "drain"))
+    height = up(max(p_top + rule("ntap_pdiff_space") - top_diff[1],
+                    pull_up_y + pu_implant[3] + rule("pimplant_ntap_space") - top_diff[1],
+                    pull_up_local_top + rule(f"{local}_space") - top_local[1]))
+
+    # place: devices
+    devices = {}
+    for side, mirror in (("L", False), ("R", True)):
+        devices["PD" + side] = drawing.place(pd, width - pull_down_x if mirror else pull_down_x, pull_down_y,
+                                             mirror=mirror)
+        devices["PU" + side] = drawing.place(pu, width - pull_up_x if mirror else pull_up_x, pull_up_y,
+                                             mirror=mirror)
+    # The right access device is the left one's mirror image, turned the other way.
+    devices["PGL"] = drawing.place(pg, access_x, access_y, rotation=90)
+    devices["PGR"] = drawing.place(pg, width - access_x, access_y, rotation=270, mirror=True)
+
     def both(layer, left, bottom, right, top):
         drawing.box(layer, left, bottom, right, top)
-        drawing.box(layer, width - right, bottom, width - left, top)
+        return drawing.box(layer, width - right, bottom, width - left, top)
 
-    # place: diffusion rows and access strips
-    both("diff", -outer, n_bottom, drain_right, n_top)
-    both("diff", strip_left, strip_bottom, strip_right, n_bottom)
-    both("diff", -outer, p_bottom, pdrain_right, p_top)
+    # place: taps and rails
+    rails = {"VSS": drawing.place(bottom_tap, 0, 0)["rail"][rail],
+             "VDD": drawing.place(top_tap, 0, height)["rail"][rail]}
 
-    # place: gates and word line
-    # The gate widens to the longer length only clear of both diffusion rows.
-    clear = rule("poly_diff_space")
-    both("poly", gate_left, n_bottom - rule("poly_endcap"), gate_left + pd_length, n_top + clear)
-    both("poly", gate_left, n_top + clear, gate_left + longest, p_bottom - clear)
-    both("poly", gate_left, p_bottom - clear, gate_left + pu_length, p_top + rule("poly_endcap"))
-    drawing.box("poly", -pad_long, wordline_bottom, width + pad_long, wordline_top)
-    wordline_pads = []
-    for x in (0, width):
-        wordline_pads.append(contacts.poly_contact(drawing, x, wordline_y))
-        drawing.square("npc", x, wordline_y, rule("licon") + 2 * rule("npc_around_licon"))
+    # connect: gates and word line
+    both("poly", gate_left, pull_down_y + pd_poly[3], gate_right, pull_up_y + pu_poly[1])
+    drawing.box("poly", 0, wordline_bottom, width, wordline_top)
+    wordline_pads = [drawing.place(word_contact, x, access_y)["pad"][local] for x in (0, width)]
 
     # connect: cross-coupling branches
     line = rule("poly_width") // 2
-    right_cross_x = width - cross_x
-    drawing.box("poly", gate_left, row1_y - line, right_cross_x, row1_y + line)
+    drawing.box("poly", gate_left, row1_y - line, width - cross_x, row1_y + line)
     drawing.box("poly", cross_x, row2_y - line, width - gate_left, row2_y + line)
-    contacts.poly_contact(drawing, right_cross_x, row1_y)
-    contacts.poly_contact(drawing, cross_x, row2_y)
-    npc = rule("npc_around_licon") + half_licon
-    drawing.box("npc", cross_x - npc, row1_y - npc, right_cross_x + npc, row2_y + npc)
+    drawing.place(cross_contact, width - cross_x, row1_y)
+    drawing.place(cross_contact, cross_x, row2_y)
 
     # connect: storage nodes
-    for y in (n_contact_y, p_contact_y):
-        contacts.diff_contact(drawing, contact_x, y)
-        contacts.diff_contact(drawing, width - contact_x, y)
-    storage = {}
-    storage["Q"] = drawing.box("li", contact_x - half_licon, n_contact_y - li_end,
-                               contact_x + half_licon, p_contact_y + li_end)
-    storage["QB"] = drawing.box("li", width - contact_x - half_licon, n_contact_y - li_end,
-                                width - contact_x + half_licon, p_contact_y + li_end)
-    drawing.box("li", contact_x - half_licon, row2_y - half_licon, cross_x, row2_y + half_licon)
-    drawing.box("li", right_cross_x, row1_y - half_licon, width - contact_x + half_licon, row1_y + half_licon)
+    storage_bottom = min(devices["PGL"]["drain"][local][1], devices["PDL"]["drain"][local][1])
+    storage_top = max(devices["PUL"]["drain"][local][3], devices["PDL"]["drain"][local][3])
+    storage = {"Q": drawing.box(local, storage_left, storage_bottom, storage_right, storage_top),
+               "QB": drawing.box(local, width - storage_right, storage_bottom, width - storage_left, storage_top)}
+    drawing.box(local, storage_left, row2_y + contact_local[1], cross_x, row2_y + contact_local[3])
+    drawing.box(local, width - cross_x, row1_y + contact_local[1], width - storage_left, row1_y + contact_local[3])
 
     # connect: bitlines
     bitlines = {}
-    for name, x in (("BL", bitline_x), ("BLB", width - bitline_x)):
-        contacts.diff_contact(drawing, x, bitline_y)
-        contacts.mcon(drawing, x, bitline_y)
-        contacts.via1(drawing, x, bitline_y)
-        side = rule("via1") // 2 + rule("met2_around_via1")
-        bitlines[name] = drawing.box("met2", x - side, -rule("met2_width") // 2, x + side,
-                                     height + rule("met2_width") // 2)
+    for name, device in (("BL", "PGL"), ("BLB", "PGR")):
+        x, y = centre(devices[device]["source"][local])
+        drawing.place(to_rail, x, y)
+        drawing.place(to_bitline, x, y)
+        bitlines[name] = drawing.box(bitline, x + bitline_landing[0], -rule(f"{bitline}_width") // 2,
+                                     x + bitline_landing[2], height + rule(f"{bitline}_width") // 2)
 
-    # connect: sources
-    for x in (0, width):
-        contacts.diff_contact(drawing, x, n_contact_y)
-        mcon_landing = contacts.mcon(drawing, x, n_contact_y)
-        drawing.box("met1", mcon_landing[0], 0, mcon_landing[2], mcon_landing[3])
-        contacts.diff_contact(drawing, x, p_contact_y)
-        drawing.box("li", -half_licon + x, p_contact_y, half_licon + x, height)
+    # connect: sources to the rails
+    for device, rail_y in (("PDL", 0), ("PDR", 0), ("PUL", height), ("PUR", height)):
+        x, y = centre(devices[device]["source"][local])
+        drawing.place(to_rail, x, y)
+        drawing.box(rail, x + rail_landing[0], min(y, rail_y), x + rail_landing[2], max(y, rail_y))
 
-    # tap: substrate row at the bottom edge, n-well row at the top edge
-    rails = {}
-    tap_end = half_licon + rule("tap_around_licon_end")
-    for name, y in (("VSS", 0), ("VDD", height)):
-        drawing.box("tap", -tap_end, y - tap_half, width + tap_end, y + tap_half)
-        drawing.box("li", -li_end, y - half_licon, width + li_end, y + half_licon)
-        for x in (0, width // 2, width):
-            drawing.square("licon", x, y, rule("licon"))
-            contacts.mcon(drawing, x, y, vertical=False)
-        met1_end = rule("mcon") // 2 + rule("met1_around_mcon_end")
-        met1_side = rule("mcon") // 2 + rule("met1_around_mcon")
-        rails[name] = drawing.box("met1", -met1_end, y - met1_side, width + met1_end, y + met1_side)
-
-    # implants and well
-    implant_edge = tap_end + rule("implant_around_diff")
-    implant_half = tap_half + rule("implant_around_diff")
-    drawing.box("psdm", -implant_edge, -implant_half, width + implant_edge, implant_half)
-    drawing.box("nsdm", -implant_edge, implant_half, width + implant_edge, nwell_bottom)
-    drawing.box("psdm", -implant_edge, nwell_bottom, width + implant_edge, implant_split)
-    drawing.box("nsdm", -implant_edge, implant_split, width + implant_edge, height + implant_half)
-    well_edge = tap_end + rule("nwell_around_ntap")
-    drawing.box("nwell", -well_edge, nwell_bottom, width + well_edge, height + tap_half + rule("nwell_around_ntap"))
+    # well over the p row and the n tap
+    top_well = top_tap.terminals["well"]["nwell"]
+    drawing.box("nwell", min(top_well[0], pull_up_x + pu_well[0]), pull_up_y + pu_well[1],
+                max(top_well[2], width - pull_up_x - pu_well[0]), height + top_well[3])
     drawing.box("boundary", 0, 0, width, height)
 
     # label
     for name, box in bitlines.items():
-        drawing.pin(name, "met2", box)
+        drawing.pin(name, bitline, box)
     for name, box in rails.items():
-        drawing.pin(name, "met1", box)
+        drawing.pin(name, rail, box)
     for name, box in storage.items():
-        drawing.pin(name, "li", box)
-    drawing.pin("WL", "li", wordline_pads[0])
+        drawing.pin(name, local, box)
+    drawing.pin("WL", local, wordline_pads[0])
 
+    drawing.flatten()
+    drawer.finish(drawing)
     return drawing, {"width": width, "height": height}
+
+
+def moved_box(box, x, y):
+    return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)

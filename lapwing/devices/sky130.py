@@ -6,19 +6,13 @@ diffusion, and returns the shapes of its terminals so that a cell can wire them.
 """
 
 import math
-from dataclasses import dataclass
 
-from . import check_size
+from lapwing.layout import Part
+from . import Device, check_size, close_gaps, cover_clusters, stretched
 
 
-@dataclass(frozen=True)
-class Device:
-    kind: str
-    model: str
-    width: float
-    length: float
-    terminals: dict
-
+# Our own diffusion may cross the boundary and merge with a mirrored neighbour's source.
+SHARES_DIFFUSION = True
 
 def diff_contact(drawing, x, y):
     """A licon on diffusion with its local-interconnect pad, long in y."""
@@ -75,9 +69,10 @@ def via1(drawing, x, y):
     return landings
 
 
-def mos(drawing, kind, width, length, x, y):
+def mos(drawing, kind, width, length, x, y, contacted=True):
     """One finger of nfet_01v8 or pfet_01v8 with its gate centred near (x, y). Sizes are in um, the origin in
-    database units."""
+    database units. An uncontacted device stops at local interconnect and leaves its gate bare, for a cell that
+    wires it itself."""
     kit = drawing.kit
     check_size(kit, width, length)
     if kind not in ("n", "p"):
@@ -104,14 +99,19 @@ def mos(drawing, kind, width, length, x, y):
         gate_y = diff_top + rule("polycontact_ndiff_space") + half_licon
     else:
         gate_y = diff_top + rule("polycontact_pdiff_space") + half_licon
-    drawing.box("poly", gate_left, diff_bottom - rule("poly_endcap"), gate_right, gate_y)
+    if not contacted:
+        gate = drawing.box("poly", gate_left, diff_bottom - rule("poly_endcap"), gate_right,
+                           diff_top + rule("poly_endcap"))
+        terminals = {"gate": {"poly": gate}}
+    else:
+        gate = drawing.box("poly", gate_left, diff_bottom - rule("poly_endcap"), gate_right, gate_y)
 
-    # connect: gate contact
-    gate_x = on_grid((gate_left + gate_right) // 2)
-    gate_li = poly_contact(drawing, gate_x, gate_y)
-    drawing.square("npc", gate_x, gate_y, rule("licon") + 2 * rule("npc_around_licon"))
-    landing = mcon(drawing, gate_x, gate_y, vertical=False)
-    terminals = {"gate": {"li": gate_li, "met1": met1_to_area(drawing, landing, vertical=False)}}
+        # connect: gate contact
+        gate_x = on_grid((gate_left + gate_right) // 2)
+        gate_li = poly_contact(drawing, gate_x, gate_y)
+        drawing.square("npc", gate_x, gate_y, rule("licon") + 2 * rule("npc_around_licon"))
+        landing = mcon(drawing, gate_x, gate_y, vertical=False)
+        terminals = {"gate": {"poly": gate, "li": gate_li, "met1": met1_to_area(drawing, landing, vertical=False)}}
 
     # connect: source and drain columns
     # Centre the column rounding down, so every licon stays on the grid.
@@ -127,8 +127,10 @@ def mos(drawing, kind, width, length, x, y):
         strip = (pads[0][0], pads[0][1], pads[-1][2], pads[-1][3])
         if count > 1:
             drawing.box("li", *strip)
-        landing = mcon(drawing, column, on_grid((centres[0] + centres[-1]) // 2))
-        terminals[name] = {"li": strip, "met1": met1_to_area(drawing, landing, vertical=True)}
+        terminals[name] = {"li": strip}
+        if contacted:
+            landing = mcon(drawing, column, on_grid((centres[0] + centres[-1]) // 2))
+            terminals[name]["met1"] = met1_to_area(drawing, landing, vertical=True)
 
     # implant and well
     implant = "nsdm" if kind == "n" else "psdm"
@@ -162,3 +164,86 @@ def grown(box, margin, narrowest, grid):
     extra_x = math.ceil(max(0, narrowest - (right - left)) / 2 / grid) * grid
     extra_y = math.ceil(max(0, narrowest - (top - bottom)) / 2 / grid) * grid
     return left - extra_x, bottom - extra_y, right + extra_x, top + extra_y
+
+
+# parts for cell generators
+
+def device(drawing, kind, width, length):
+    """One uncontacted finger as a part with its gate centred on the origin."""
+    part = drawing.child(f"lw_{kind}fet")
+    placed = mos(part, kind, width, length, 0, 0, contacted=False)
+    return Part(part.cell, placed.terminals)
+
+
+def gate_contact(drawing, vertical=False, joined=False):
+    """A licon on a poly pad with its local-interconnect pad and npc, as a part. The pad meets the area rule
+    alone, so a joined one is the same."""
+    kit = drawing.kit
+    part = drawing.child("lw_gate_contact")
+    half = kit.nm("licon") // 2
+    part.square("licon", 0, 0, kit.nm("licon"))
+    side = half + kit.nm("poly_around_licon")
+    end = half + kit.nm("poly_around_licon_end")
+    if vertical:
+        poly = part.box("poly", -side, -end, side, end)
+    else:
+        poly = part.box("poly", -end, -side, end, side)
+    part.square("npc", 0, 0, kit.nm("licon") + 2 * kit.nm("npc_around_licon"))
+    return Part(part.cell, {"pad": {"poly": poly, "li": li_pad(part, 0, 0, vertical)}})
+
+
+def via_stack(drawing, lower, vertical=True):
+    """An mcon from local interconnect to metal 1, or a via1 from metal 1 to metal 2, with both landings."""
+    kit = drawing.kit
+    upper, cut_layer = {"li": ("met1", "mcon"), "met1": ("met2", "via1")}[lower]
+    part = drawing.child(f"lw_{cut_layer}")
+    cut = kit.nm(cut_layer)
+    part.square(cut_layer, 0, 0, cut)
+    pads = {}
+    if lower == "li":
+        pads["li"] = li_pad(part, 0, 0, vertical)
+    else:
+        pads["met1"] = stretched(part, "met1", 0, 0, cut, kit.nm("met1_around_via1"), kit.nm("met1_around_via1_end"),
+                                 kit.rules["met1_min_area"], vertical)
+    around = kit.nm(f"{upper}_around_{cut_layer}")
+    around_end = kit.nm(f"{upper}_around_{cut_layer}_end")
+    pads[upper] = stretched(part, upper, 0, 0, cut, around, around_end, kit.rules.get(f"{upper}_min_area", 0),
+                            vertical)
+    return Part(part.cell, {"pad": pads})
+
+
+def tap_row(drawing, kind, length, contacts):
+    """A substrate ("p") or n-well ("n") tap along x from 0 to length, centred on y = 0, with a licon and an
+    mcon to the metal-1 rail at each x in contacts."""
+    kit = drawing.kit
+    rule = kit.nm
+    part = drawing.child(f"lw_{kind}tap")
+    half_licon = rule("licon") // 2
+    tap_half = half_licon + rule("diff_around_licon")
+    tap_end = half_licon + rule("tap_around_licon_end")
+    li_end = half_licon + rule("li_around_licon_end")
+    left, right = min(contacts), max(contacts)
+    diffusion = part.box("tap", min(0, left - tap_end), -tap_half, max(length, right + tap_end), tap_half)
+    part.box("li", left - li_end, -half_licon, right + li_end, half_licon)
+    for x in contacts:
+        part.square("licon", x, 0, rule("licon"))
+        part.square("mcon", x, 0, rule("mcon"))
+    met1_end = rule("mcon") // 2 + rule("met1_around_mcon_end")
+    met1_side = rule("mcon") // 2 + rule("met1_around_mcon")
+    rail = part.box("met1", min(0, left - met1_end), -met1_side, max(length, right + met1_end), met1_side)
+    margin = rule("implant_around_diff")
+    implant = {"p": "psdm", "n": "nsdm"}[kind]
+    part.box(implant, diffusion[0] - margin, -tap_half - margin, diffusion[2] + margin, tap_half + margin)
+    terminals = {"rail": {"met1": rail}, "diffusion": {"tap": diffusion}}
+    if kind == "n":
+        well = rule("nwell_around_ntap")
+        terminals["well"] = {"nwell": part.box("nwell", diffusion[0] - well, -tap_half - well, diffusion[2] + well,
+                                               tap_half + well)}
+    return Part(part.cell, terminals)
+
+
+def finish(drawing):
+    """Closes npc and implant gaps narrower than their spacing, also against the mirrored neighbours."""
+    cover_clusters(drawing, "npc", drawing.kit.nm("npc_space"))
+    for implant in ("nsdm", "psdm"):
+        close_gaps(drawing, implant, drawing.kit.nm("implant_space"))

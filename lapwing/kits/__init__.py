@@ -1,11 +1,13 @@
 """Kit objects: everything that differs between the PDKs, so generators never name a layer or a rule value."""
 
+import importlib
 from dataclasses import dataclass, field
 
 
 @dataclass(frozen=True)
 class Kit:
     name: str
+    short_name: str
     supply: float
     retention: float
     nfet: str
@@ -16,11 +18,17 @@ class Kit:
     layers: dict
     rules: dict
     device_format: str
+    drawer: str
+    roles: dict
     skews: dict = field(default_factory=dict)
 
     def nm(self, rule):
         """A rule value in database units (1 nm)."""
         return round(self.rules[rule] * 1000)
+
+    def devices(self):
+        """The module that draws this kit's devices, contacts and taps."""
+        return importlib.import_module(self.drawer)
 
     def device(self, name, kind, drain, gate, source, bulk, width, length):
         model = {"n": self.nfet, "p": self.pfet}[kind]
@@ -33,8 +41,8 @@ def _number(value):
 
 
 def get(name):
-    from . import sky130
-    known = {sky130.KIT.name: sky130.KIT}
+    from . import ihp, sky130
+    known = {kit.name: kit for kit in (sky130.KIT, ihp.KIT)}
     if name not in known:
         raise KeyError(f"unknown kit '{name}'; known kits: {', '.join(sorted(known))}")
     return known[name]

@@ -55,6 +55,7 @@ RULES = {
     "met1_width": 0.14,
     "met1_space": 0.14,
     "met1_min_area": 0.083,
+    "met2_min_area": 0.0676,
     "via1": 0.15,
     "met1_around_via1": 0.055,
     "met1_around_via1_end": 0.085,
@@ -68,9 +69,16 @@ RULES = {
     "nwell_width": 0.84,  # narrowest n-well
     "implant_around_diff": 0.125,
     "implant_width": 0.38,
+    "implant_space": 0.38,
+    "npc_space": 0.27,
+    "ptap_ndiff_space": 0.27,
+    "ntap_pdiff_space": 0.27,
+    # the n tap's nsdm reach below its diffusion, which no psdm may overlap
+    "pimplant_ntap_space": 0.125,
 }
 
 KIT = Kit(
+    short_name="sky130",
     name="sky130",
     supply=1.8,
     retention=0.6,
@@ -82,5 +90,7 @@ KIT = Kit(
     layers=LAYERS,
     rules=RULES,
     device_format="X{name} {d} {g} {s} {b} {model} W={w} L={l}",
+    drawer="lapwing.devices.sky130",
+    roles={"diffusion": "diff", "p_implant": "psdm", "contact": "licon", "local": "li", "rail": "met1", "bitline": "met2"},
     skews={"sf": "fast N, slow P", "fs": "slow N, fast P"},
 )
