@@ -51,6 +51,7 @@ signoff: layouts
 # static stability report of the last signoff run
 report: | $(VENV)/.installed
 	$(PYTHON) -m lapwing.views.stability sky130 build/signoff/lapwing_sky130 doc
+	$(PYTHON) -m lapwing.views.stability ihp-sg13g2 build/signoff/lapwing_ihp doc
 
 clean:
 	rm -rf build

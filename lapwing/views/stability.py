@@ -36,7 +36,9 @@ from lapwing.sizing import chosen
 
 CORNER_ROWS = ["hold_snm", "read_snm", "write_margin", "hold_snm_retention_corners"]
 OTHER_ROWS = ["hold_snm_retention", "standby_leakage", "cell_area"]
-STRETCH_ROWS = ["standby_leakage_hot", "standby_leakage_fs_hot"]
+# The locked hot-leakage row, then any stretch row of the project's own on the same figure
+STRETCH_ROWS = ["standby_leakage_hot"]
+STRETCH_FIGURE = "hold.leakage_pa"
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
@@ -49,10 +51,9 @@ LABELS = {
     "standby_leakage": "standby leakage at {supply}, worst sample",
     "cell_area": "cell area, bounding box",
     "standby_leakage_hot": "standby leakage at {supply}",
-    "standby_leakage_fs_hot": "standby leakage at {supply}",
 }
 
-KIT_TITLES = {"sky130": "SKY130"}
+KIT_TITLES = {"sky130": "SKY130", "ihp-sg13g2": "SG13G2"}
 NETLISTS = {"layout": "the extracted layout", "schematic": "the schematic"}
 
 # The post scripts print SNM and trips to 1 uV
@@ -120,7 +121,7 @@ class Row:
 
     @property
     def label(self):
-        return LABELS[self.name].format(supply=self.supply)
+        return LABELS.get(self.name, LABELS["standby_leakage_hot"]).format(supply=self.supply)
 
 
 @dataclass(frozen=True)
@@ -532,7 +533,7 @@ def document(kit, settings, report, netlist, tree, rows, plots, folder):
         row = rows[name]
         body.append([row.label, f"{shown(row.worst.value)} {row.unit}", row.worst.where,
                      f"{shown_limit(row)} {row.unit}", f"{shown_margin(row)} {row.unit}"])
-    for name in STRETCH_ROWS:
+    for name in stretch_rows(rows):
         body += [[rows[name].label, f"{shown(point.value)} {rows[name].unit}", point.where, "no limit", "not judged"]
                  for point in rows[name].points]
     lines += table(["Row", "Value", "Where", "Limit", "Margin"], body)
@@ -550,6 +551,10 @@ def document(kit, settings, report, netlist, tree, rows, plots, folder):
         for name, _, caption in plot.files:
             lines += figure_block(f"{folder.name}/{name}", caption, f"{caption}, from ``{place}`` of the run {run}.")
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def stretch_rows(rows):
+    return [name for name in rows if name not in CORNER_ROWS + OTHER_ROWS]
 
 
 def draw(run, rows):
@@ -590,7 +595,7 @@ def generate(kit_name, run, output, project=None):
         raise ReportError(f"{run}: no signoff run there; run make signoff first")
 
     # the run against the project
-    settings = configuration(project, kit.name)
+    settings = configuration(project, kit.short_name)
     report = read_report(run)
     if report["name"] != settings.name:
         raise ReportError(f"{run / 'report.json'} is a run of {report['name']}, not of {settings.name}")
@@ -599,9 +604,11 @@ def generate(kit_name, run, output, project=None):
     # rows
     path = run / "spec" / "values.csv"
     values = read_values(path)
-    rows = {name: collect(values, name, settings, path) for name in CORNER_ROWS + OTHER_ROWS + STRETCH_ROWS}
+    own = [name for name, (spec, _) in settings.specs.items()
+           if spec.get("stretch") and spec.get("figure") == STRETCH_FIGURE and name not in STRETCH_ROWS]
+    rows = {name: collect(values, name, settings, path) for name in CORNER_ROWS + OTHER_ROWS + STRETCH_ROWS + own}
     for name, row in rows.items():
-        stretch = name in STRETCH_ROWS
+        stretch = name in STRETCH_ROWS + own
         if stretch != bool(row.spec.get("stretch")) or (row.side is None) != stretch:
             raise ReportError(f"{row.source}: {name} must be {'a stretch row' if stretch else 'a row with one limit'}")
         if "min" in row.spec and "max" in row.spec:
@@ -611,8 +618,8 @@ def generate(kit_name, run, output, project=None):
         raise ReportError(f"{path}: the rows come from netlists {', '.join(sorted(netlists))}, where one run has one")
 
     # plots and text, all made before anything is written
-    folder = output / f"stability_{kit.name}"
-    target = output / f"stability_{kit.name}.rst"
+    folder = output / f"stability_{kit.short_name}"
+    target = output / f"stability_{kit.short_name}.rst"
     plots = draw(run, rows)
     tree = work_tree(project, [target, folder])
     text = document(kit, settings, report, netlists.pop(), tree, rows, plots, folder)
@@ -630,7 +637,7 @@ def generate(kit_name, run, output, project=None):
 def main():
     parser = argparse.ArgumentParser(prog="python -m lapwing.views.stability",
                                      description="Write the static stability report of an existing signoff run.")
-    parser.add_argument("kit", help="kit name, as sky130")
+    parser.add_argument("kit", help="kit name, as sky130 or ihp-sg13g2")
     parser.add_argument("run", help="the signoff run folder, as build/signoff/lapwing_sky130")
     parser.add_argument("output", help="folder for the document and its plots, as doc")
     arguments = parser.parse_args()
