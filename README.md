@@ -2,28 +2,36 @@
 
 lapwing-cells is a Python library of layout primitives for low-leakage SRAM, and the blocks that we build from
 it, on SKY130 (nfet_01v8 and pfet_01v8 at 1.8 V) and IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V). One
-source draws, netlists and simulates every block on both kits. So far the library holds the SKY130 6T bitcell
-`lw_bitcell` with its schematic, the `hold` and `readwrite` benches, the static stability report and the SKY130
-device drawer. Everything else in the plan is listed as open in `signoff/pending`.
+source draws, netlists and simulates every block on both kits. So far the library holds the 6T bitcell
+`lw_bitcell` on both kits with its schematic, the `hold` and `readwrite` benches, the static stability reports,
+the SKY130 device drawer, the adapter for the SG13G2 PCells, and our own checks of two SG13G2 layout rules.
+Everything else in the plan is listed as open in `signoff/pending`.
 
 ## The bitcell
 
 `lw_bitcell` is a classic 6T cell drawn in the kit's ordinary logic rules. Two cross-coupled inverters hold
 the bit on Q and QB, and two access devices connect them to the bitlines while the word line is high. The
 cell carries a substrate tap row on its bottom edge and an n-well tap row on its top edge, so mirrored
-neighbours share both and an array needs no strap column. `doc/bitcell.rst` describes the floorplan and the
-benches, and `doc/stability_sky130.rst` gives every static figure at every corner.
+neighbours share both and an array needs no strap column. One generator draws it on both kits from the
+kit's own devices. `doc/bitcell.rst` describes the floorplan and the benches, and `doc/stability_sky130.rst`
+and `doc/stability_ihp.rst` give every static figure at every corner.
 
-| port | layer | use |
+| port | SKY130 layer | SG13G2 layer | use |
+|---|---|---|---|
+| BL, BLB | met2 | Metal3 | bitlines, vertical |
+| WL | li1 over the poly word line | Metal1 over the poly word line | word line |
+| Q, QB | li1 | Metal1 | storage nodes, labelled so that benches can force and probe them |
+| VDD | met1 rail on the top edge | Metal2 rail on the top edge | supply and n-well tie |
+| VSS | met1 rail on the bottom edge | Metal2 rail on the bottom edge | ground and substrate tie |
+
+Device sizes come from `lapwing/sizing/points_sky130.py` and `lapwing/sizing/points_ihp.py`, hand-set until
+the optimiser writes them (W/L in um).
+
+| device | SKY130 | SG13G2 |
 |---|---|---|
-| BL, BLB | met2 | bitlines, vertical |
-| WL | li1 over the poly word line | word line |
-| Q, QB | li1 | storage nodes, labelled so that benches can force and probe them |
-| VDD | met1 rail on the top edge | supply and n-well tie |
-| VSS | met1 rail on the bottom edge | ground and substrate tie |
-
-Device sizes come from `lapwing/sizing/points_sky130.py`. The SKY130 sizes are PD 0.84/0.15, PU 0.42/0.15 and
-PG 0.42/0.15 (W/L in um).
+| PD | 0.84/0.15 | 0.30/0.13 |
+| PU | 0.42/0.15 | 0.15/0.13 |
+| PG | 0.42/0.15 | 0.15/0.13 |
 
 ## Getting started
 
@@ -37,14 +45,18 @@ make test
 `make` creates the virtual environment `.venv`, installs the package and its Python requirements into it
 (KLayout's Python module, Jinja2, NumPy, SciPy, Matplotlib and pytest, from `pyproject.toml`), and draws every
 layout and renders every schematic, as `build/gds/<kit>/<cell>.gds` and `build/spice/<kit>/<cell>.spice`.
-`make test` runs the tests. `make signoff` then runs `signoff run` on every configuration, `make report`
-writes the stability report from that run, and `.ci/run` does all of this but the report as CI does, with
-the Debian packages that it needs.
+`make test` runs the tests and `make rules` our own SG13G2 rule checks on every SG13G2 layout
+(`doc/rules.rst`). `make signoff` then runs `signoff run` on both configurations, `make report` writes the
+stability reports from those runs, and `.ci/run` does all of this but the reports as CI does, with the Debian
+packages that it needs.
 
 ## Tools
 
-The flow needs ngspice, Magic, netgen and the SKY130 kit under `PDK_ROOT`, and the `signoff` command, which
-is the project's sign-off. We configure signoff in `signoff/` and never wrap, copy or re-test what it checks.
+The flow needs ngspice, Magic, netgen, and the SKY130 and IHP SG13G2 kits under `PDK_ROOT`, and the
+`signoff` command, which is the project's sign-off. The SG13G2 devices come from the kit's own PCell library,
+which loads into KLayout's Python module from the kit's `libs.tech/klayout/python` folder. That library asks
+for the Python package psutil only for a conditional compilation that its transistors do not use, so we do not
+install it and drop its warning. We configure signoff in `signoff/` and never wrap, copy or re-test what it checks.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, each row with its reason. That list also holds every cell, bench, study and
 fault of the plan that is not built yet, so no release is cut while it holds a row.
@@ -53,16 +65,17 @@ fault of the plan that is not built yet, so no release is cut while it holds a r
 
 | path | contents |
 |---|---|
-| `lapwing/kits/` | the `Kit` class and `sky130.py`: layers, rule values, device names |
-| `lapwing/devices/` | the SKY130 MOS drawer and its contact stacks |
+| `lapwing/kits/` | the `Kit` class, `sky130.py` and `ihp.py`: layers, rule values, device names |
+| `lapwing/devices/` | the SKY130 MOS drawer, the SG13G2 PCell adapter, and each kit's contacts and taps |
 | `lapwing/cells/` | `bitcell.py` |
 | `lapwing/netlist/` | Jinja2 templates of the schematics and their renderer |
 | `lapwing/measure/` | butterfly SNM, write trip and standby leakage from the benches' exported data |
 | `lapwing/sizing/` | device sizes of each kit |
 | `lapwing/views/` | the stability report's generator |
 | `benches/` | the ngspice decks that signoff runs, with their post scripts |
-| `signoff/` | the configuration, the locked specification and `pending` |
+| `rules/` | our own KLayout checks of the SG13G2 rules LU.b and wide-metal spacing |
+| `signoff/` | a configuration for each kit, the locked specifications and `pending` |
 | `tests/` | pytest; `tests/cases/` for inputs we write, `tests/faults/` for planted faults |
-| `doc/` | design notes, the design review table, the generated stability report and the CI time budget |
+| `doc/` | design notes, the design review table, the generated stability reports, the rule checks and the CI time budget |
 
 GDS, extracted netlists and waveforms stay in `build/` and are never committed.
