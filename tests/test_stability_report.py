@@ -282,3 +282,20 @@ def test_command_without_a_run_names_make_signoff(tmp_path):
     assert result.returncode != 0
     assert "no signoff run there; run make signoff first" in result.stderr
     assert not (tmp_path / "doc").exists()
+
+
+@pytest.mark.parametrize("edited, changed", [("doc/stability_ihp.rst", False), ("doc/stability_sky130/hold.png", False),
+                                             ("doc/bitcell.rst", True)])
+def test_only_a_change_outside_the_reports_marks_the_tree(tmp_path, edited, changed):
+    from lapwing.views.stability import work_tree
+    git = ["git", "-c", "user.name=test", "-c", "user.email=test@invalid"]
+    subprocess.run([*git, "init", "-q", str(tmp_path)], check=True)
+    for name in ("doc/stability_ihp.rst", "doc/stability_sky130/hold.png", "doc/bitcell.rst"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("first\n")
+    subprocess.run([*git, "add", "-A"], cwd=tmp_path, check=True)
+    subprocess.run([*git, "commit", "-q", "-m", "first"], cwd=tmp_path, check=True)
+    (tmp_path / edited).write_text("second\n")
+    reports = [tmp_path / "doc" / name for name in ("stability_ihp.rst", "stability_ihp", "stability_sky130.rst",
+                                                  "stability_sky130")]
+    assert work_tree(tmp_path, reports)[1] is changed

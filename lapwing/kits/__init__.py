@@ -40,9 +40,13 @@ def _number(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
-def get(name):
+def known():
     from . import ihp, sky130
-    known = {kit.name: kit for kit in (sky130.KIT, ihp.KIT)}
-    if name not in known:
-        raise KeyError(f"unknown kit '{name}'; known kits: {', '.join(sorted(known))}")
-    return known[name]
+    return [sky130.KIT, ihp.KIT]
+
+
+def get(name):
+    known_kits = {kit.name: kit for kit in known()}
+    if name not in known_kits:
+        raise KeyError(f"unknown kit '{name}'; known kits: {', '.join(sorted(known_kits))}")
+    return known_kits[name]

@@ -621,7 +621,9 @@ def generate(kit_name, run, output, project=None):
     folder = output / f"stability_{kit.short_name}"
     target = output / f"stability_{kit.short_name}.rst"
     plots = draw(run, rows)
-    tree = work_tree(project, [target, folder])
+    # every kit's report, so that writing one never marks the tree changed for the next
+    reports = [output / f"stability_{other.short_name}{suffix}" for other in kits.known() for suffix in (".rst", "")]
+    tree = work_tree(project, reports)
     text = document(kit, settings, report, netlists.pop(), tree, rows, plots, folder)
 
     folder.mkdir(parents=True, exist_ok=True)
