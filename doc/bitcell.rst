@@ -3,56 +3,120 @@ The 6T bitcell
 
 ``lw_bitcell`` is a classic six-transistor cell. The left inverter (PDL, PUL) drives Q and the right
 inverter (PDR, PUR) drives QB, each from the other's output. Two access devices, PGL and PGR, join Q
-and QB to BL and BLB while WL is high. We draw it in the kit's ordinary logic rules, without any
-SRAM rule relief, with our own drawer in ``lapwing/cells/bitcell.py``. The schematic comes from
-``lapwing/netlist/templates/lw_bitcell.spice.j2`` with the same port names.
+and QB to BL and BLB while WL is high. We draw it in each kit's ordinary logic rules, without any
+SRAM rule relief, with one generator for both kits, ``lapwing/cells/bitcell.py``. The schematic
+comes from ``lapwing/netlist/templates/lw_bitcell.spice.j2`` with the same port names.
 
 Floorplan
 ---------
 
+The generator never draws a device or a contact itself. It asks the kit's drawer for parts, each
+drawn once in a cell of its own: the three devices, a poly contact, a via from the local layer to
+the rail layer, a via from the rail layer to the bitline layer, and the two tap rows. It reads their
+sizes back from the drawn shapes, works out the floorplan from the kit's rule values, and places the
+parts with a mirror or a quarter turn. On SKY130 the drawer is our own (``lapwing/devices/sky130.py``),
+on SG13G2 it is the kit's SG13_dev PCells behind an adapter (``lapwing/devices/ihp.py``). The result
+is flattened before it is written.
+
 The cell mirrors about its vertical centre line, except for the cross-coupling. From the bottom
 edge up it holds:
 
-* a substrate tap row centred on the bottom edge, under the met1 VSS rail,
-* the bitline contacts of the two access devices, which hang below their storage nodes,
-* the word line, one straight poly line across the cell, with a poly contact on each side edge,
-* the n-diffusion row with PDL and PDR, their sources at the side edges,
+* a substrate tap row centred on the bottom edge, under the VSS rail,
+* the two access devices, turned so that their gates form the word line, one straight poly line
+  across the cell with a poly contact on each side edge, and their bitline contacts below it,
+* the n row with PDL and PDR, their sources towards the side edges and strapped down to VSS,
 * the gap, where two horizontal poly branches at different heights cross-couple the inverters
   (the branch of PDL's gate reaches QB, the branch of PDR's gate reaches Q),
-* the p-diffusion row with PUL and PUR in the n-well,
-* an n-well tap row centred on the top edge, under the met1 VDD rail.
+* the p row with PUL and PUR in the n-well, their sources strapped up to VDD,
+* an n-well tap row centred on the top edge, under the VDD rail.
 
-Because the two poly branches sit at different heights, the two local-interconnect paths from Q
-and QB never cross, and only li1 is needed inside the cell. The bitlines run vertically on met2, the
-rails horizontally on met1. Everything on a cell edge (tap rows, sources, word-line contacts) is
-centred on that edge, so a neighbour mirrored across it lands its own copy on the same shapes.
+Each storage node is one strip of the local layer from its access device through the n row to the
+p row. Because the two poly branches sit at different heights, the paths from Q and QB never cross.
+The kit names three routing layers by their use:
 
-The tiling pitch is the cell's ``boundary`` box. At the present sizes it is 1.84 um by 3.96 um,
-7.29 um2. The width is set by the two drain regions of the n row with a diffusion space between
-them, and the height mainly by the n row (PD width), the two branch rows with their poly contact
-spacings to n and p diffusion, and the tap rows. A wider PD makes the cell taller by the same
-amount. The area figure is the bounding box of everything drawn, including the halves of the
-shared taps, wells and implants that extend past the pitch, so it is conservative.
+=========  =============  =============
+Use        SKY130         SG13G2
+=========  =============  =============
+local      li1            Metal1
+rail       met1           Metal2
+bitline    met2           Metal3
+=========  =============  =============
+
+Two things differ because the kits' devices differ, and the generator asks the drawer rather than the
+kit's name. Our SKY130 drawer may run a source's diffusion across the boundary, so there each source
+sits on the side edge and a mirrored neighbour lands its own source on the same diffusion, as the tap
+rows do. A PCell's diffusion never merges with another device's, so on SG13G2 each device keeps half
+a diffusion space from the edge. The access device moves clear of the pull-down's gate only where
+that gate's end comes too close to it, which happens on SG13G2, whose gate ends reach 0.18 um past
+the diffusion against a diffusion space of 0.21 um.
+
+The tiling pitch is the cell's ``boundary`` box. The area figure is the bounding box of everything
+drawn, including the halves of the shared taps, wells and implants that extend past the pitch, so it
+is conservative.
+
+=========  ======================  =============
+Kit        Pitch                   Bounding box
+=========  ======================  =============
+SKY130     1.69 um by 4.075 um     11.39 um2
+SG13G2     2.20 um by 3.525 um     12.20 um2
+=========  ======================  =============
+
+On SKY130 the width is set by the two access devices with a diffusion space between them, and on
+SG13G2 by a storage strip, the cross-coupling contact of the other side and the local spacing
+between them. The height follows the stack of rows, so a wider PD makes the cell taller by the same
+amount. The SKY130 cell drawn before this generator shared each pull-down's drain with its access
+device and measured 11.78 um2. Sharing diffusion inside the cell is not open to the SG13G2 PCells,
+and on SKY130 the shared sources alone bring the area below that figure.
+
+Outside the committed tests, we drew seven further size sets, the tests' two odd-length sets and
+five with wider, longer or both (for example PD 1.26/0.15, PU 0.42/0.30 and PG 0.84/0.15 on SKY130,
+and PD 1.0/0.13, PU 0.15/0.5 and PG 0.15/0.13 on SG13G2), and ran ``signoff run --only drc,lvs`` on
+each in place of the chosen cell. All seven passed both. That check found the two corrections now in
+the generator: the right access device is the mirror image of the left one rather than the same turn,
+and the top tap keeps the kit's space from a pull-up's implant, which a wider PCell grows.
 
 Ports
 -----
 
-=========  ==============================  ==========================================
-Port       Layer                           Use
-=========  ==============================  ==========================================
-BL, BLB    met2, vertical                  bitlines
-WL         li1 pad on the word-line poly   word line
-Q, QB      li1                             storage nodes, for benches to force and probe
-VDD        met1 rail on the top edge       supply and n-well tie
-VSS        met1 rail on the bottom edge    ground and substrate tie
-=========  ==============================  ==========================================
+=========  ================================  ==================================  ============================
+Port       SKY130                            SG13G2                              Use
+=========  ================================  ==================================  ============================
+BL, BLB    met2, vertical                    Metal3, vertical                    bitlines
+WL         li1 pad on the word-line poly     Metal1 pad on the word-line poly    word line
+Q, QB      li1                               Metal1                              storage nodes, for benches
+VDD        met1 rail on the top edge         Metal2 rail on the top edge         supply and n-well tie
+VSS        met1 rail on the bottom edge      Metal2 rail on the bottom edge      ground and substrate tie
+=========  ================================  ==================================  ============================
 
 Sizes
 -----
 
-The sizes come from ``lapwing/sizing/points_sky130.py``. Until the optimiser writes that module they
-are the starting point of the plan's schematic probes: PD 0.84/0.15, PU 0.42/0.15 and PG 0.42/0.15
-(W/L in um). PD is twice the kit's smallest width, so a halved PD is still a legal device.
+The sizes come from ``lapwing/sizing/points_sky130.py`` and ``lapwing/sizing/points_ihp.py``. Until
+the optimiser writes those modules they are the starting points of the plan's schematic probes
+(W/L in um):
+
+=======  ===========  ===========
+Device   SKY130       SG13G2
+=======  ===========  ===========
+PD       0.84/0.15    0.30/0.13
+PU       0.42/0.15    0.15/0.13
+PG       0.42/0.15    0.15/0.13
+=======  ===========  ===========
+
+PD is twice the kit's smallest width, so a halved PD is still a legal device.
+
+The SG13G2 devices
+------------------
+
+The adapter loads the SG13_dev library into KLayout's Python module from the kit's
+``libs.tech/klayout/python`` folder and calls ``nmos`` or ``pmos`` with its parameters as strings such
+as ``'0.3u'``. Before any call it refuses sizes under 0.15/0.13 um or off the 5 nm grid, and three
+parameter sets for which the PCells are known to draw a broken device without a word: a finger under
+0.3 um that is no multiple of 10 nm (drawn without contacts), an even ``b`` with ``ps`` of 0.4 um or
+more, and segments placed closer than a segment's width plus its poly space, which overlap. The
+device comes back as a part with its channel on the origin and its source and drain Metal1 and gate
+poly as terminals, the same form as our SKY130 drawer gives. ``tests/test_devices_ihp.py`` puts a
+case just inside and just past each of these limits.
 
 The hold bench
 --------------
@@ -104,37 +168,51 @@ all, and a write measure that fails would void the retention rows too.
 Results
 -------
 
-All figures below are from ``signoff run signoff/lapwing_sky130.toml`` on the Magic-extracted
-layout, at commit 7caade9, which added the read SNM and write margin rows. The hold figures there
-are the same, to the last printed digit, as at the commit that first added this note.
+All figures below are from ``signoff run`` of both configurations on the Magic-extracted layouts, at
+commit 0e77b02. Both runs end SIGNOFF OPEN, with DRC, LVS, extraction and the Q-to-QB short fault
+passing, and only the tile's two rows open.
 
-==========================================  ==========  ==================  ===========
-Row                                         Worst       Where               Limit
-==========================================  ==========  ==================  ===========
-hold SNM at 1.8 V                           630.7 mV    sf hot              >= 250 mV
-read SNM                                    321.7 mV    sf hot              >= 100 mV
-write margin                                468.3 mV    fs hot              >= 150 mV
-hold SNM at 0.6 V, mean - 3 sigma           174.2 mV    tt, 40 samples      >= 50 mV
-hold SNM at 0.6 V, every corner             104.5 mV    fs hot              >= 50 mV
-standby leakage at 0.6 V, every sample      10.2 pA     tt, sample 7        <= 200 pA
-standby leakage at 0.6 V, ff hot            4943 pA     stretch row
-standby leakage at 0.6 V, fs hot            9696 pA     stretch row
-cell area (bounding box)                    11.78 um2                       <= 16 um2
-==========================================  ==========  ==================  ===========
+==========================================  ===================  ===================  ==============
+Row                                         SKY130 worst         SG13G2 worst         Limit
+==========================================  ===================  ===================  ==============
+hold SNM at nominal supply                  630.7 mV, sf hot     422.7 mV, ff hot     250 / 200 mV
+read SNM                                    321.7 mV, sf hot     169.1 mV, fs hot     100 / 80 mV
+write margin                                468.3 mV, fs hot     323.0 mV, sf cold    150 / 100 mV
+hold SNM at 0.6 V, mean - 3 sigma           177.0 mV             224.6 mV             50 mV
+hold SNM at 0.6 V, every corner             104.5 mV, fs hot     223.3 mV, fs hot     50 mV
+standby leakage at 0.6 V, every sample      21.8 pA, sample 15   22.2 pA, sample 38   200 pA
+standby leakage at 0.6 V, ff hot            4938 pA              4655 pA              stretch row
+standby leakage at 0.6 V, fs hot            9690 pA                                   stretch row
+cell area (bounding box)                    11.39 um2            12.20 um2            16 um2
+==========================================  ===================  ===================  ==============
 
-At 0.6 V the skew corner with slow n and fast p devices (fs on this kit) is the weakest for hold, and
-also the leakiest, since the off pull-up carries most of the standby current. That is why the
-configuration adds a stretch row at fs hot beside the ff hot one.
+Where two limits are given, the first is SKY130's and the second SG13G2's. The SG13G2 figures lie
+within 3 mV of the plan's schematic probes (169 mV read, 320 mV write, 227 mV in retention), and its
+worst leakage sample is 22.2 pA against the probe's 20.1 pA.
 
-Read SNM is smallest at sf hot, where the n devices are fast and the p devices slow on this kit.
-The write margin is smallest at fs hot, 468.3 mV, against 493.1 mV at fs cold, which the plan
-takes as the write-worst corner. The pattern test on the tile should therefore also run at fs hot.
-``doc/stability_sky130.rst`` gives every figure at every corner, with plots.
+The two kits name their skew corners oppositely. SKY130's sf is fast N, slow P, and SG13G2's sf is
+slow N, fast P. The read SNM is smallest where N is fast and P slow on both (sf hot on SKY130, fs hot
+on SG13G2), and the write margin where N is slow and P fast (fs hot on SKY130, sf cold on SG13G2).
+
+At 0.6 V the SKY130 cell is weakest and leakiest at fs hot, where its fast pull-ups carry most of the
+standby current, so the SKY130 configuration adds a stretch row there beside the locked ff hot one.
+On SG13G2 ff hot is the leakiest of the hot corners. A probe run of the SG13G2 configuration at
+commit 848dade with a temporary stretch row read 671 pA at sf hot and 1232 pA at fs hot, against
+4655 pA at ff hot, so that configuration has no such row.
+
+Against the earlier SKY130 drawing at commit 7caade9, the SNM and write rows without mismatch are
+the same to the last printed digit, and the hot leakage rows moved by about 0.1% (4943 to 4938 pA at
+ff hot). The mismatch rows moved more: the retention figure from 174.2 to 177.0 mV and the worst
+leakage sample from 10.2 pA (sample 7) to 21.8 pA (sample 15), while the leakage at tt, 0.6 V without
+mismatch is 3.87 pA in this run. The samples keep their seeds, and we take the new draws to come from
+the new extracted netlist, whose devices differ in order and shape.
+``doc/stability_sky130.rst`` and ``doc/stability_ihp.rst`` give every figure at every corner, with
+plots.
 
 Second sources
 --------------
 
-Each figure of the two benches is compared once with an independent source in
+Each figure of the two benches is compared once with an independent source, on SKY130, in
 ``tests/test_butterfly.py``, ``tests/test_hold_second_sources.py`` and
 ``tests/test_readwrite_second_sources.py``:
 

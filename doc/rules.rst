@@ -90,10 +90,17 @@ We run each check with the project's environment::
 fails or finds a violation, and when there is no layout at all.
 
 The report names the layout and top cell, says how much it checked, lists each violation with its
-rule, layer and box in um, and ends with the count. These lines come from the comparison run below::
+rule, layer and box in um, and ends with the count. This is the LU.b report of the comparison run
+below::
 
-    checked: 3 N+ areas in PWell, 2 substrate ties with a Cont
+    LU.b latch-up distance, SG13G2
+    layout: /work/main/build/rules/compare/lu_b.gds
+    top cell: LU_B
+    N+ areas in PWell: 3
+    substrate ties with a Cont: 2
+    LU.b  Activ 1/0  (22.1, 0) to (23.1, 1) um  N+ farther than 20 um from every substrate tie
     LU.b  Activ 1/0  (172, 0) to (192, 1) um  N+ farther than 20 um from every substrate tie
+    LU.b  Activ 1/0  (307, 0) to (308, 1) um  N+ farther than 20 um from every substrate tie
     violations: 3
 
 .. list-table::
