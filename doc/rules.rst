@@ -19,17 +19,17 @@ border of DigiSub with a 1 nm line, which we leave out. A substrate tie is Activ
 Unlike the kit's LU.b, we also require the tie to overlap a Cont (6/0), as the kit's other latch-up
 rules require of their ties, since P+ Activ without a contact ties nothing to ground.
 
-``rules/lu_b.py`` grows the ties by 20 um and reports what is left of the N+ areas outside that
-region, one violation for each piece left. A 30 um N+ strip that starts 10 um from a tie is
+``rules/lu_b.py`` sweeps each tie with a disc of 20 um radius and reports what is left of the N+
+areas outside that region, one violation for each piece left. A 30 um N+ strip that starts 10 um from a tie is
 reported from 20 um to 40 um, with the box of that piece.
 
-Growing a tie with square corners would reach 28.3 um along the diagonals. We cut the corners
-instead (KLayout's sizing mode 1, which the kit deck calls ``octagon_limit``), so a small tie grows
-into an octagon. The reach is exactly 20 um along the axes and the diagonals, and up to
-20 um / cos 22.5° = 21.65 um in between. This is the kit deck's metric, and we kept it so that both
-tools measure alike. A round distance would need a polygon of many sides in place of the octagon.
-The kit deck grows its ties in 40 steps of 0.5 um where we take one step of 20 um, so the two can
-differ by the rounding of the cut corners.
+The disc is a regular polygon of 256 sides with its corners on the 20 um circle, rounded inwards to
+the 1 nm database unit. It never reaches past 20 um in any direction and falls short of 20 um by at
+most 1.5 nm, so a part of an N+ area is accepted only where it lies within 20 um of a tie, and a part
+up to 1.5 nm inside that may still be reported. The kit deck instead grows its ties with cut
+corners (KLayout's sizing mode 1, which it calls ``octagon_limit``). Its reach is exactly 20 um along
+the axes and the diagonals, but up to 20 um / cos 22.5° = 21.65 um in between, so it passes N+ that
+lies up to 1.65 um too far off the axes.
 
 Wide-metal spacing
 ------------------
@@ -96,12 +96,13 @@ below::
     LU.b latch-up distance, SG13G2
     layout: /work/main/build/rules/compare/lu_b.gds
     top cell: LU_B
-    N+ areas in PWell: 3
-    substrate ties with a Cont: 2
+    N+ areas in PWell: 4
+    substrate ties with a Cont: 3
     LU.b  Activ 1/0  (22.1, 0) to (23.1, 1) um  N+ farther than 20 um from every substrate tie
     LU.b  Activ 1/0  (172, 0) to (192, 1) um  N+ farther than 20 um from every substrate tie
-    LU.b  Activ 1/0  (307, 0) to (308, 1) um  N+ farther than 20 um from every substrate tie
-    violations: 3
+    LU.b  Activ 1/0  (321.4, 10.035) to (321.6, 10.235) um  N+ farther than 20 um from every substrate tie
+    LU.b  Activ 1/0  (457, 0) to (458, 1) um  N+ farther than 20 um from every substrate tie
+    violations: 4
 
 .. list-table::
    :header-rows: 1
@@ -128,8 +129,8 @@ is drawn both ways round.
 Missing, garbled and truncated layouts, layouts with no or two top cells, an unwritable report and
 a crash inside a check must all end with status 2.
 
-One case is a listed miss. An N+ corner 21.0 um from a tie, between the axis and the diagonal, is
-not flagged, because the octagon reaches 21.65 um there.
+Between the axes and the diagonals, N+ 19.95 um from a tie passes and N+ 21.0 um from it is
+flagged, and along the diagonal the limit is drawn at 19.99 and 20.01 um.
 
 Comparison with the kit deck
 ----------------------------
@@ -168,6 +169,9 @@ KLayout 0.30.8 on the rule values of the kit's technology file. The markers each
    * - N+ strip 10 to 40 um from a tie
      - LU.b, 1
      - none
+   * - N+ 0.2 um square 21.0 um from a tie's corner, off the axes
+     - LU.b, 1
+     - none
    * - N+ square 5 um from P+ Activ without a Cont
      - LU.b, 1
      - none
@@ -187,9 +191,10 @@ KLayout 0.30.8 on the rule values of the kit's technology file. The markers each
      - TM2.bR, 1
      - TM2.bR, 1
 
-Both tools flag the case planted for each rule. The three differences follow from the kit deck's
-text. Its LU.b reports only N+ areas of which no part comes within 20 um of a tie, so a strip that
-starts near a tie and runs on past 20 um passes, although the rule speaks of any portion. Its tie
-needs no Cont. Its wide-metal rules measure with shielding on, so they miss the gap between two wide
-lines, as our check did before we switched shielding off. The deck builds M2.e to M5.f and TM2.bR the
-same way as M1.e, so we expect the same miss there, but we planted it only on Metal1.
+Both tools flag the case planted for each rule. The four differences follow from the kit deck's
+text and its metric. The off-axis square lies inside the kit deck's octagon. Its LU.b reports only
+N+ areas of which no part comes within 20 um of a tie, so a strip that starts near a tie and runs on
+past 20 um passes, although the rule speaks of any portion. Its tie needs no Cont. Its wide-metal
+rules measure with shielding on, which hides the gap between two wide lines. The deck builds M2.e to
+M5.f and TM2.bR the same way as M1.e, so we expect the same miss there, but we planted it only on
+Metal1.

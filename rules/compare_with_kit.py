@@ -50,6 +50,11 @@ def n_plus_strip(cell, layout, x):
     box(cell, layout, ACTIV, x + 12, 0, x + 42, 1)
 
 
+def n_plus_off_axis(cell, layout, x):
+    tie(cell, layout, x)
+    box(cell, layout, ACTIV, x + 21.4, 10.035, x + 21.6, 10.235)
+
+
 def tie_without_contact(cell, layout, x):
     tie(cell, layout, x, contact=False)
     box(cell, layout, ACTIV, x + 7, 0, x + 8, 1)
@@ -69,6 +74,7 @@ LAYOUTS = {
         "cases": [
             ("N+ square 20.1 to 21.1 um from a tie", n_plus_beyond),
             ("N+ strip 10 to 40 um from a tie", n_plus_strip),
+            ("N+ 0.2 um square 21.0 um from a tie's corner, off the axes", n_plus_off_axis),
             ("N+ square 5 um from P+ Activ without a Cont", tie_without_contact),
         ],
     },

@@ -1,12 +1,13 @@
 """LU.b on SG13G2: every part of an N+ area in PWell lies within 20 um of a substrate tie.
 
 We take N+ Activ, PWell and the tie as the kit's KLayout deck derives them, except that a tie must
-carry a Cont, as the kit's other latch-up rules require of theirs. The tie region is sized by 20 um
-with cut corners, an octagon, and whatever N+ remains outside it is a violation.
+carry a Cont, as the kit's other latch-up rules require of theirs. Each tie is swept by a disc of
+20 um radius, and whatever N+ remains outside the swept region is a violation.
 """
+import math
 import sys
 
-from report import Violation, run, shapes
+from report import Violation, db, run, shapes
 
 REACH = 20.0
 
@@ -18,9 +19,18 @@ PSD = (14, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
 
-# KLayout's sizing mode 1 cuts each corner at the reach, so the distance is octagonal, as in the kit
-# deck. It is exact along the axes and diagonals and reaches up to 21.65 um in between.
-OCTAGON = 1
+# The disc is a regular polygon with its corners on the circle, rounded inwards to the database
+# unit, so it never reaches past 20 um and falls short of it by at most 20 um (1 - cos(pi / 256)),
+# 1.5 nm.
+SIDES = 256
+
+
+def disc(radius):
+    points = []
+    for step in range(SIDES):
+        angle = 2 * math.pi * step / SIDES
+        points.append(db.Point(math.trunc(radius * math.cos(angle)), math.trunc(radius * math.sin(angle))))
+    return db.Polygon(points)
 
 
 def check(layout, top):
@@ -33,7 +43,7 @@ def check(layout, top):
     tie_areas = (activ & layer(PSD)) - outside_pwell
     ties = tie_areas.overlapping(layer(CONT))
 
-    reach = ties.sized(round(REACH / layout.dbu), OCTAGON)
+    reach = ties.minkowski_sum(disc(round(REACH / layout.dbu))) + ties
     beyond = n_plus - reach
 
     summary = [f"N+ areas in PWell: {n_plus.count()}", f"substrate ties with a Cont: {ties.count()}"]

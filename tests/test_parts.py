@@ -21,7 +21,7 @@ def test_device_part_has_its_gate_on_the_origin(name, kind):
     kit = kits.get(name)
     drawing = Drawing(kit, "lw_top")
     width, length = kit.min_width * 2, kit.min_length
-    part = kit.devices().device(drawing, kind, width, length)
+    part = kit.drawer().device(drawing, kind, width, length)
     channel = (layer_region(drawing, part, kit.roles["diffusion"]) & layer_region(drawing, part, "poly")).bbox()
     grid = round(kit.grid * 1000)
     assert abs(channel.center().x) < grid and abs(channel.center().y) < grid
@@ -35,7 +35,7 @@ def test_device_part_has_its_gate_on_the_origin(name, kind):
 def test_gate_contact_cut_sits_in_both_pads(name):
     kit = kits.get(name)
     drawing = Drawing(kit, "lw_top")
-    drawer = kit.devices()
+    drawer = kit.drawer()
     alone, joined = drawer.gate_contact(drawing), drawer.gate_contact(drawing, joined=True)
     for part in (alone, joined):
         cut = layer_region(drawing, part, kit.roles["contact"]).bbox()
@@ -54,7 +54,7 @@ def test_via_stack_lands_on_both_layers(name, role):
     kit = kits.get(name)
     drawing = Drawing(kit, "lw_top")
     lower = kit.roles[role]
-    part = kit.devices().via_stack(drawing, lower)
+    part = kit.drawer().via_stack(drawing, lower)
     assert len(part.terminals["pad"]) == 2
     for layer, box in part.terminals["pad"].items():
         assert box[0] < 0 < box[2] and box[1] < 0 < box[3], layer
@@ -65,7 +65,7 @@ def test_via_stack_lands_on_both_layers(name, role):
 def test_tap_row_contacts_lie_on_its_diffusion_and_rail(name, kind):
     kit = kits.get(name)
     drawing = Drawing(kit, "lw_top")
-    part = kit.devices().tap_row(drawing, kind, 2000, (0, 1000, 2000))
+    part = kit.drawer().tap_row(drawing, kind, 2000, (0, 1000, 2000))
     (diffusion,) = part.terminals["diffusion"].values()
     rail = part.terminals["rail"][kit.roles["rail"]]
     for x in (0, 1000, 2000):
@@ -75,5 +75,5 @@ def test_tap_row_contacts_lie_on_its_diffusion_and_rail(name, kind):
 
 
 def test_only_our_own_drawer_shares_diffusion():
-    assert kits.get("sky130").devices().SHARES_DIFFUSION
-    assert not kits.get("ihp-sg13g2").devices().SHARES_DIFFUSION
+    assert kits.get("sky130").drawer().SHARES_DIFFUSION
+    assert not kits.get("ihp-sg13g2").drawer().SHARES_DIFFUSION

@@ -192,6 +192,9 @@ LU_B_CASES = [
     Case("diagonal 14.1 um each way", diagonal(14.1, 14.1)),
     Case("diagonal 14.2 um each way", diagonal(14.2, 14.2), "LU.b"),
     Case("21.0 um between axis and diagonal", diagonal(19.4, 8.035), "LU.b"),
+    Case("19.95 um between axis and diagonal", diagonal(18.43, 7.635)),
+    Case("diagonal 19.99 um", diagonal(14.135, 14.135)),
+    Case("diagonal 20.01 um", diagonal(14.15, 14.15), "LU.b"),
     Case("near tie 19.9 um left, other 25 um right", between_ties(19.9, 25, "left")),
     Case("near tie 19.9 um right, other 25 um left", between_ties(19.9, 25, "right")),
     Case("near tie 20.1 um left, other 25 um right", between_ties(20.1, 25, "left"), "LU.b",
@@ -205,10 +208,7 @@ LU_B_CASES = [
     Case("tie under PWell:block is no tie", tie_under_pwell_block, "LU.b", box=(7.0, 0.0, 8.0, 1.0)),
 ]
 
-LU_B_MISSES = {
-    "21.0 um between axis and diagonal":
-        "octagonal distance, as the kit deck measures it, reaches 21.65 um between axis and diagonal",
-}
+LU_B_MISSES = {}
 
 
 @pytest.fixture(scope="module")

@@ -27,7 +27,7 @@ def bitcell(kit, sizes=None):
     sizes = sizes or sizing.chosen(kit)
     for name in ("pd", "pu", "pg"):
         check_size(kit, *sizes[name])
-    drawer = kit.devices()
+    drawer = kit.drawer()
     roles = kit.roles
     diffusion, local, rail, bitline = roles["diffusion"], roles["local"], roles["rail"], roles["bitline"]
     rule = kit.nm

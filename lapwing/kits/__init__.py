@@ -18,7 +18,7 @@ class Kit:
     layers: dict
     rules: dict
     device_format: str
-    drawer: str
+    drawer_module: str
     roles: dict
     skews: dict = field(default_factory=dict)
 
@@ -26,9 +26,9 @@ class Kit:
         """A rule value in database units (1 nm)."""
         return round(self.rules[rule] * 1000)
 
-    def devices(self):
+    def drawer(self):
         """The module that draws this kit's devices, contacts and taps."""
-        return importlib.import_module(self.drawer)
+        return importlib.import_module(self.drawer_module)
 
     def device(self, name, kind, drain, gate, source, bulk, width, length):
         model = {"n": self.nfet, "p": self.pfet}[kind]

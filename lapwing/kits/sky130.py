@@ -90,7 +90,7 @@ KIT = Kit(
     layers=LAYERS,
     rules=RULES,
     device_format="X{name} {d} {g} {s} {b} {model} W={w} L={l}",
-    drawer="lapwing.devices.sky130",
+    drawer_module="lapwing.devices.sky130",
     roles={"diffusion": "diff", "p_implant": "psdm", "contact": "licon", "local": "li", "rail": "met1", "bitline": "met2"},
     skews={"sf": "fast N, slow P", "fs": "slow N, fast P"},
 )
