@@ -154,8 +154,9 @@ database and its log, which must show each compared rule executed.
         --run_dir=build/rules/compare/kit_wide_metal --run_mode=flat \
         --table=metal1 --table=metaln --table=topmetal2
 
-It ran our scripts with the KLayout 0.30.14 Python module of the environment, and the kit deck with
-KLayout 0.30.8 on the rule values of the kit's technology file. The markers each tool reported were:
+We last ran it at commit 040aba7, with our scripts on the KLayout 0.30.14 Python module of the
+environment and the kit deck on KLayout 0.30.8 with the rule values of the kit's technology file. The
+markers each tool reported were:
 
 .. list-table::
    :header-rows: 1
