@@ -21,9 +21,9 @@ LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
 UNITS = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
-
 # A PCell's diffusion never merges with another device's.
 SHARES_DIFFUSION = False
+
 
 def library():
     """The SG13_dev library, loaded on first use."""
@@ -111,7 +111,7 @@ def pcell(drawing, name, parameters):
     return cell
 
 
-def _um(value):
+def in_micrometres(value):
     return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
 
 
@@ -122,7 +122,7 @@ def device(drawing, kind, width, length):
         raise ValueError(f"unknown device kind {kind!r}; expected 'n' or 'p'")
     check_size(kit, width, length)
     name = {"n": "nmos", "p": "pmos"}[kind]
-    cell = pcell(drawing, name, {"w": _um(width), "l": _um(length), "ng": "1"})
+    cell = pcell(drawing, name, {"w": in_micrometres(width), "l": in_micrometres(length), "ng": "1"})
 
     # gate centre from the channel
     activ = db.Region(cell.begin_shapes_rec(drawing.layer("activ")))
@@ -135,7 +135,8 @@ def device(drawing, kind, width, length):
     if any(value % grid for value in (gate.left, gate.bottom, gate.right, gate.top)):
         raise DeviceError(f"{name} {width}/{length} has its channel off the grid")
     # An odd number of grid steps leaves the exact centre between two steps, so the origin rounds down.
-    centre = db.Vector(-((gate.left + gate.right) // 2 // grid * grid), -((gate.bottom + gate.top) // 2 // grid * grid))
+    centre = db.Vector(-((gate.left + gate.right) // 2 // grid * grid),
+                       -((gate.bottom + gate.top) // 2 // grid * grid))
 
     # wrapper with the gate at the origin
     wrapper = drawing.child(f"lw_{name}")

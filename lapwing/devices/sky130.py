@@ -10,9 +10,9 @@ import math
 from lapwing.layout import Part
 from . import Device, check_size, close_gaps, cover_clusters, stretched
 
-
 # Our own diffusion may cross the boundary and merge with a mirrored neighbour's source.
 SHARES_DIFFUSION = True
+
 
 def diff_contact(drawing, x, y):
     """A licon on diffusion with its local-interconnect pad, long in y."""

@@ -84,6 +84,7 @@ KIT = Kit(
     rules=RULES,
     device_format="X{name} {d} {g} {s} {b} {model} w={w}u l={l}u ng=1",
     drawer_module="lapwing.devices.ihp",
-    roles={"diffusion": "activ", "p_implant": "psd", "contact": "cont", "local": "metal1", "rail": "metal2", "bitline": "metal3"},
+    roles={"diffusion": "activ", "p_implant": "psd", "contact": "cont",
+           "local": "metal1", "rail": "metal2", "bitline": "metal3"},
     skews={"sf": "slow N, fast P", "fs": "fast N, slow P"},
 )

@@ -91,6 +91,7 @@ KIT = Kit(
     rules=RULES,
     device_format="X{name} {d} {g} {s} {b} {model} W={w} L={l}",
     drawer_module="lapwing.devices.sky130",
-    roles={"diffusion": "diff", "p_implant": "psdm", "contact": "licon", "local": "li", "rail": "met1", "bitline": "met2"},
+    roles={"diffusion": "diff", "p_implant": "psdm", "contact": "licon",
+           "local": "li", "rail": "met1", "bitline": "met2"},
     skews={"sf": "fast N, slow P", "fs": "slow N, fast P"},
 )
