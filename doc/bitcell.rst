@@ -50,8 +50,9 @@ a diffusion space from the edge. The access device moves clear of the pull-down'
 that gate's end comes too close to it, which happens on SG13G2, whose gate ends reach 0.18 um past
 the diffusion against a diffusion space of 0.21 um.
 
-The tiling pitch is the cell's ``boundary`` box. The area figure is the bounding box of everything
-drawn, including the halves of the shared taps, wells and implants that extend past the pitch, so it
+The tiling pitch is the cell's ``boundary`` box, and the bounding boxes below are the ``cell_area``
+figures of the signoff runs at commit 0e77b02 named under Results. The area figure is the bounding box
+of everything drawn, including the halves of the shared taps, wells and implants that extend past the pitch, so it
 is conservative.
 
 =========  ======================  =============
@@ -71,7 +72,7 @@ and on SKY130 the shared sources alone bring the area below that figure.
 Outside the committed tests, we drew seven further size sets, the tests' two odd-length sets and
 five with wider, longer or both (for example PD 1.26/0.15, PU 0.42/0.30 and PG 0.84/0.15 on SKY130,
 and PD 1.0/0.13, PU 0.15/0.5 and PG 0.15/0.13 on SG13G2), and ran ``signoff run --only drc,lvs`` on
-each in place of the chosen cell. All seven passed both. That check found the two corrections now in
+each in place of the chosen cell, with the generator as committed in 848dade. All seven passed both. That check found the two corrections now in
 the generator: the right access device is the mirror image of the left one rather than the same turn,
 and the top tap keeps the kit's space from a pull-up's implant, which a wider PCell grows.
 

@@ -92,9 +92,9 @@ def bitcell(kit, sizes=None):
     access_x = up(max(access_x, contact_cut[2] + rule("polycontact_ndiff_space") - pg_diff[0],
                       word_local[2] + rule(f"{local}_space") - min(box[0] for box in pg_locals),
                       word_local[2] + rule(f"{local}_space") - to_rail_local[0]))
-    drains = [moved_box(pd.terminals["drain"][local], pull_down_x, 0),
-              moved_box(pu.terminals["drain"][local], pull_up_x, 0),
-              moved_box(pg_turned["drain"][local], access_x, 0)]
+    drains = [moved(pd.terminals["drain"][local], placement(pull_down_x, 0, 0, False)),
+              moved(pu.terminals["drain"][local], placement(pull_up_x, 0, 0, False)),
+              moved(pg_turned["drain"][local], placement(access_x, 0, 0, False))]
     storage_left = min(box[0] for box in drains)
     storage_right = max(box[2] for box in drains)
     cross_x = up(gate_right + rule("poly_space") + contact_poly[2])
@@ -213,7 +213,3 @@ def bitcell(kit, sizes=None):
     drawing.flatten()
     drawer.finish(drawing)
     return drawing, {"width": width, "height": height}
-
-
-def moved_box(box, x, y):
-    return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)

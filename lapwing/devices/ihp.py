@@ -175,21 +175,21 @@ def pmos(drawing, width, length, x, y):
 
 # contacts
 
-def gate_contact(drawing, vertical=False, joined=False):
-    """A Cont on a GatPoly pad with its Metal1 pad, as a part. A joined pad, which other metal extends, is
-    not lengthened for the area rule."""
+def gate_contact(drawing, joined=False):
+    """A Cont on a GatPoly pad with its Metal1 pad long in x, as a part. A joined pad, which other metal
+    extends, is not lengthened for the area rule."""
     kit = drawing.kit
     part = drawing.child("lw_gate_contact")
     cut = kit.nm("cont")
     part.square("cont", 0, 0, cut)
     poly = part.square("poly", 0, 0, cut + 2 * kit.nm("poly_around_cont"))
     metal = stretched(part, "metal1", 0, 0, cut, kit.nm("metal1_around_cont"), kit.nm("metal1_around_cont_end"),
-                      0 if joined else kit.rules["metal1_min_area"], vertical)
+                      0 if joined else kit.rules["metal1_min_area"], vertical=False)
     return Part(part.cell, {"pad": {"poly": poly, "metal1": metal}})
 
 
-def via_stack(drawing, lower, vertical=True):
-    """A via from a routing layer to the next one up, with both landings, as a part."""
+def via_stack(drawing, lower):
+    """A via from a routing layer to the next one up, with both landings long in y, as a part."""
     kit = drawing.kit
     upper, cut_layer = {"metal1": ("metal2", "via1"), "metal2": ("metal3", "via2")}[lower]
     part = drawing.child(f"lw_{cut_layer}")
@@ -198,7 +198,8 @@ def via_stack(drawing, lower, vertical=True):
     pads = {}
     for metal in (lower, upper):
         pads[metal] = stretched(part, metal, 0, 0, cut, kit.nm(f"{metal}_around_{cut_layer}"),
-                                kit.nm(f"{metal}_around_{cut_layer}_end"), kit.rules[f"{metal}_min_area"], vertical)
+                                kit.nm(f"{metal}_around_{cut_layer}_end"), kit.rules[f"{metal}_min_area"],
+                                vertical=True)
     return Part(part.cell, {"pad": pads})
 
 

@@ -23,14 +23,8 @@ def diff_contact(drawing, x, y):
 
 def li_pad(drawing, x, y, vertical):
     kit = drawing.kit
-    half = kit.nm("licon") // 2
-    long_half = half + kit.nm("li_around_licon_end")
-    # Stretch the pad until it meets the local-interconnect area rule.
-    while (2 * half) * (2 * long_half) < kit.rules["li_min_area"] * 1e6:
-        long_half += 5
-    if vertical:
-        return drawing.box("li", x - half, y - long_half, x + half, y + long_half)
-    return drawing.box("li", x - long_half, y - half, x + long_half, y + half)
+    return stretched(drawing, "li", x, y, kit.nm("licon"), 0, kit.nm("li_around_licon_end"), kit.rules["li_min_area"],
+                     vertical)
 
 
 def poly_contact(drawing, x, y):
@@ -54,19 +48,6 @@ def mcon(drawing, x, y, vertical=True):
     if vertical:
         return drawing.box("met1", x - side, y - end, x + side, y + end)
     return drawing.box("met1", x - end, y - side, x + end, y + side)
-
-
-def via1(drawing, x, y):
-    """A via1 with metal-1 and metal-2 landings, both long in y."""
-    kit = drawing.kit
-    drawing.square("via1", x, y, kit.nm("via1"))
-    half = kit.nm("via1") // 2
-    landings = []
-    for metal in ("met1", "met2"):
-        side = half + kit.nm(f"{metal}_around_via1")
-        end = half + kit.nm(f"{metal}_around_via1_end")
-        landings.append(drawing.box(metal, x - side, y - end, x + side, y + end))
-    return landings
 
 
 def mos(drawing, kind, width, length, x, y, contacted=True):
@@ -175,25 +156,20 @@ def device(drawing, kind, width, length):
     return Part(part.cell, placed.terminals)
 
 
-def gate_contact(drawing, vertical=False, joined=False):
-    """A licon on a poly pad with its local-interconnect pad and npc, as a part. The pad meets the area rule
-    alone, so a joined one is the same."""
+def gate_contact(drawing, joined=False):
+    """A poly contact with its npc, long in x, as a part. The pad meets the area rule alone, so a joined one
+    is the same."""
     kit = drawing.kit
     part = drawing.child("lw_gate_contact")
-    half = kit.nm("licon") // 2
-    part.square("licon", 0, 0, kit.nm("licon"))
-    side = half + kit.nm("poly_around_licon")
-    end = half + kit.nm("poly_around_licon_end")
-    if vertical:
-        poly = part.box("poly", -side, -end, side, end)
-    else:
-        poly = part.box("poly", -end, -side, end, side)
+    pad = poly_contact(part, 0, 0)
     part.square("npc", 0, 0, kit.nm("licon") + 2 * kit.nm("npc_around_licon"))
-    return Part(part.cell, {"pad": {"poly": poly, "li": li_pad(part, 0, 0, vertical)}})
+    poly = part.cell.bbox(part.layer("poly"))
+    return Part(part.cell, {"pad": {"poly": (poly.left, poly.bottom, poly.right, poly.top), "li": pad}})
 
 
-def via_stack(drawing, lower, vertical=True):
-    """An mcon from local interconnect to metal 1, or a via1 from metal 1 to metal 2, with both landings."""
+def via_stack(drawing, lower):
+    """An mcon from local interconnect to metal 1, or a via1 from metal 1 to metal 2, with both landings long
+    in y."""
     kit = drawing.kit
     upper, cut_layer = {"li": ("met1", "mcon"), "met1": ("met2", "via1")}[lower]
     part = drawing.child(f"lw_{cut_layer}")
@@ -201,14 +177,14 @@ def via_stack(drawing, lower, vertical=True):
     part.square(cut_layer, 0, 0, cut)
     pads = {}
     if lower == "li":
-        pads["li"] = li_pad(part, 0, 0, vertical)
+        pads["li"] = li_pad(part, 0, 0, vertical=True)
     else:
         pads["met1"] = stretched(part, "met1", 0, 0, cut, kit.nm("met1_around_via1"), kit.nm("met1_around_via1_end"),
-                                 kit.rules["met1_min_area"], vertical)
+                                 kit.rules["met1_min_area"], vertical=True)
     around = kit.nm(f"{upper}_around_{cut_layer}")
     around_end = kit.nm(f"{upper}_around_{cut_layer}_end")
     pads[upper] = stretched(part, upper, 0, 0, cut, around, around_end, kit.rules.get(f"{upper}_min_area", 0),
-                            vertical)
+                            vertical=True)
     return Part(part.cell, {"pad": pads})
 
 
