@@ -8,7 +8,7 @@ KITS := sky130 ihp-sg13g2
 CONFIGURATIONS := signoff/lapwing_sky130.toml signoff/lapwing_ihp.toml
 SOURCES := $(shell find lapwing -name '*.py' -o -name '*.j2')
 
-.PHONY: all venv layouts test rules signoff report clean
+.PHONY: all venv layouts test rules signoff report bench-sizing clean
 
 all: layouts
 
@@ -52,6 +52,10 @@ signoff: layouts
 report: | $(VENV)/.installed
 	$(PYTHON) -m lapwing.views.stability sky130 build/signoff/lapwing_sky130 doc
 	$(PYTHON) -m lapwing.views.stability ihp-sg13g2 build/signoff/lapwing_ihp doc
+
+# batched sizing evaluator against one run per candidate, corner and bench; not run by CI
+bench-sizing: | $(VENV)/.installed
+	$(PYTHON) benchmarks/sizing_eval.py
 
 clean:
 	rm -rf build

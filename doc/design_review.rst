@@ -135,13 +135,19 @@ hold against the plan as written.
      - ``tests/test_butterfly.py`` (straight curves of gain 0.3, a lobe of 6.9 mV, crossing counts)
        and ``tests/test_butterfly_cells.py`` (a cell destroyed by a read, the chosen point's hold
        figures), and ``test_cell_flipped_at_the_first_point_fails`` and
-       ``test_nodes_at_one_point_hold_no_one`` in ``tests/test_write.py`` for the write sweep.
+       ``test_nodes_at_one_point_hold_no_one`` in ``tests/test_write.py`` for the write sweep. The
+       evaluator keeps the write margin of this candidate unmeasured
+       (``test_a_cell_that_reading_destroys_has_no_write_margin`` in ``tests/test_evaluate.py``).
    * - 17
      - high
      - One shared bitline sweep for all candidates let one candidate's flip knock the others off
        their held state, reading write margins up to four times too high.
      - Each candidate's write sweep runs in turn in the same process, every other word line low.
-     - Pending with ``lapwing:study:evaluator``.
+     - ``test_batched_figures_agree_with_the_benches_run_alone`` in
+       ``tests/test_evaluate_agreement.py``, with two candidates that trip within 50 mV of each other
+       at each kit's write-worst corner, and ``test_a_shared_write_sweep_is_caught``, which plants a
+       shared sweep. It is caught on SKY130 and is a listed miss on SG13G2, where the shared sweep
+       read the same trips.
    * - 18
      - medium
      - The sizing study's area was the pitch while the row judges the bounding box, and two points

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from lapwing import kits, sim
 from lapwing.measure.bench import butterfly_curves
 from lapwing.measure.butterfly import butterfly
 from lapwing.netlist import schematic
@@ -16,10 +17,7 @@ SEEVINCK = CASES / "seevinck_snm.spice"
 SKY130_MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 BENCHES = ROOT / "benches"
 
-# Start-up lines as signoff gives ngspice for SKY130
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
-
-LOG_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|error:|aborted|unable to open|could not find|no such")
+SKY130 = kits.get("sky130")
 
 
 def bitcell_netlist():
@@ -40,20 +38,20 @@ def run_ngspice(folder, deck, files=()):
     """Run deck (a file name in folder) in batch mode there; returns the log."""
     require_ngspice()
     folder = Path(folder)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(sim.COMMON_STARTUP + SKY130.startup()) + "\n")
     for name, text in dict(files).items():
         (folder / name).write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), HOME=str(folder))
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    if result.returncode != 0 or LOG_ERROR.search(log):
+    if result.returncode != 0 or sim.LOG_ERROR.search(log):
         pytest.fail(f"ngspice {folder / deck} failed (exit {result.returncode}):\n{log[-3000:]}")
     return log
 
 
 def models(section="tt", temperature=27):
-    return f".lib $PDK_ROOT/{SKY130_MODELS} {section}\n.temp {temperature}"
+    return sim.header(SKY130, {"process": section, "temp": temperature})
 
 
 def bench_deck(text, vdd, section="tt", temperature=27):

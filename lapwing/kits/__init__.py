@@ -1,7 +1,14 @@
 """Kit objects: everything that differs between the PDKs, so generators never name a layer or a rule value."""
 
 import importlib
+import os
 from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+
+class KitError(RuntimeError):
+    """A kit's files are missing or not as expected."""
 
 
 @dataclass(frozen=True)
@@ -20,6 +27,8 @@ class Kit:
     device_format: str
     drawer_module: str
     roles: dict
+    model_lines: Callable
+    startup_lines: Callable
     skews: dict = field(default_factory=dict)
 
     def nm(self, rule):
@@ -30,6 +39,14 @@ class Kit:
         """The module that draws this kit's devices, contacts and taps."""
         return importlib.import_module(self.drawer_module)
 
+    def models(self, process):
+        """The deck lines that load the transistor models of a process corner (tt, ss, ff, sf or fs)."""
+        return self.model_lines(pdk_root(), process)
+
+    def startup(self):
+        """The lines that this kit's models need in ngspice's start-up file."""
+        return self.startup_lines(pdk_root())
+
     def device(self, name, kind, drain, gate, source, bulk, width, length):
         model = {"n": self.nfet, "p": self.pfet}[kind]
         return self.device_format.format(name=name, model=model, d=drain, g=gate, s=source, b=bulk,
@@ -38,6 +55,15 @@ class Kit:
 
 def _number(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    if not Path(root).is_dir():
+        raise KitError(f"PDK_ROOT {root} is not a folder")
+    return Path(root)
 
 
 def known():

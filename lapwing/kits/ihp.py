@@ -1,6 +1,12 @@
 """IHP SG13G2: sg13_lv_nmos and sg13_lv_pmos at 1.2 V, drawn by the kit's own PCells."""
 
-from . import Kit
+import re
+from pathlib import Path
+
+from . import Kit, KitError
+
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 # GDS layer and datatype
 LAYERS = {
@@ -70,6 +76,40 @@ RULES = {
     "pimplant_ntap_space": 0.03,
 }
 
+def model_lines(root, process):
+    path = root / MODELS
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitError(f"cannot read {path}: {error}") from None
+    section = f"mos_{process}"
+    if not re.search(rf"(?mi)^\.lib {re.escape(section)}\s*$", text):
+        raise KitError(f"{path} has no section {section}")
+    return [f".lib {path} {section}"]
+
+
+def startup_lines(root):
+    """The kit's own start-up file's osdi lines, which load the PSP model that sg13_lv_nmos and
+    sg13_lv_pmos are built on."""
+    path = root / SPICEINIT
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitError(f"cannot read {path}: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != ["osdi"]:
+            continue
+        library = " ".join(words[1:]).strip("'\"").replace("$PDK_ROOT", str(root)).replace("$PDK", "ihp-sg13g2")
+        if not Path(library).is_file():
+            raise KitError(f"{path} loads {library}, which is missing")
+        lines.append(f"osdi '{library}'")
+    if not lines:
+        raise KitError(f"{path} loads no osdi model")
+    return lines
+
+
 KIT = Kit(
     short_name="ihp",
     name="ihp-sg13g2",
@@ -86,5 +126,7 @@ KIT = Kit(
     drawer_module="lapwing.devices.ihp",
     roles={"diffusion": "activ", "p_implant": "psd", "contact": "cont",
            "local": "metal1", "rail": "metal2", "bitline": "metal3"},
+    model_lines=model_lines,
+    startup_lines=startup_lines,
     skews={"sf": "slow N, fast P", "fs": "fast N, slow P"},
 )

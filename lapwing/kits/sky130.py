@@ -1,6 +1,10 @@
 """SKY130: nfet_01v8 and pfet_01v8 at 1.8 V, drawn by our own drawer."""
 
-from . import Kit
+import re
+
+from . import Kit, KitError
+
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # GDS layer and datatype
 LAYERS = {
@@ -77,6 +81,41 @@ RULES = {
     "pimplant_ntap_space": 0.125,
 }
 
+def section(path, name):
+    """The cards of one section of a model library, with whole paths and its calls to other sections
+    written out. ngspice reads every section of the file behind a .lib card, which takes about 4 s
+    here, against 0.2 s for the cards of the one section."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitError(f"cannot read {path}: {error}") from None
+    found = re.search(rf"(?ms)^\.lib {re.escape(name)}[ \t]*$(.*?)^\.endl", text)
+    if found is None:
+        raise KitError(f"{path} has no section {name}")
+    lines = []
+    for line in found[1].splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if not words or line.startswith("*"):
+            continue
+        if words[0] == ".param":
+            lines.append(line.strip())
+        elif words[0] == ".include" and len(words) == 2:
+            lines.append(f".include {path.parent / words[1]}")
+        elif words[0] == ".lib" and len(words) == 3:
+            lines += section(path.parent / words[1], words[2])
+        else:
+            raise KitError(f"{path}, section {name}: cannot follow '{line.strip()}'")
+    return lines
+
+
+def model_lines(root, process):
+    return section(root / LIBRARY, process)
+
+
+def startup_lines(root):
+    return ["set ngbehavior=hsa"]
+
+
 KIT = Kit(
     short_name="sky130",
     name="sky130",
@@ -93,5 +132,7 @@ KIT = Kit(
     drawer_module="lapwing.devices.sky130",
     roles={"diffusion": "diff", "p_implant": "psdm", "contact": "licon",
            "local": "li", "rail": "met1", "bitline": "met2"},
+    model_lines=model_lines,
+    startup_lines=startup_lines,
     skews={"sf": "fast N, slow P", "fs": "slow N, fast P"},
 )

@@ -6,10 +6,12 @@ from pathlib import Path
 
 from . import MeasureError
 from .butterfly import transfer
+from .leakage import HeldState
 from .wrdata import read_vectors
 from .write import write_sweep
 
 NODES = ["v(q)", "v(qb)"]
+SOURCES = ["i(vvdd)", "i(vbl)", "i(vblb)"]
 
 
 def environment(name):
@@ -51,6 +53,15 @@ def write_sweeps(folder, prefix):
         bitline, vectors = read_vectors(folder / f"{prefix}_write_{side}.txt", NODES)
         sweeps.append(write_sweep(bitline, vectors[high], vectors[low]))
     return tuple(sweeps)
+
+
+def held_state(path):
+    """Storage nodes and source currents of one operating point, from a file written as
+    `wrdata FILE v(q) v(qb) i(vvdd) i(vbl) i(vblb)`."""
+    _, vectors = read_vectors(path, NODES + SOURCES)
+    if len(vectors["v(q)"]) != 1:
+        raise MeasureError(f"{path}: {len(vectors['v(q)'])} rows, expected one operating point")
+    return HeldState(vectors["v(q)"][0], vectors["v(qb)"][0], {source: vectors[source][0] for source in SOURCES})
 
 
 def run(name, main):

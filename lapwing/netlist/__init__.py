@@ -15,7 +15,9 @@ def environment():
                               keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
 
 
-def schematic(kit_name, cell, sizes=None):
+def schematic(kit_name, cell, sizes=None, name=None):
+    """A cell's schematic at the chosen sizes or at the given ones, as a subcircuit named after the
+    cell or given its own name."""
     kit = kits.get(kit_name)
     template = environment().get_template(f"{cell}.spice.j2")
-    return template.render(kit=kit, device=kit.device, size=sizes or sizing.chosen(kit))
+    return template.render(kit=kit, device=kit.device, size=sizes or sizing.chosen(kit), name=name or cell)

@@ -31,6 +31,7 @@ from lapwing import kits
 from lapwing.measure import MeasureError
 from lapwing.measure.bench import butterfly_curves, write_sweeps
 from lapwing.measure.butterfly import butterfly
+from lapwing.measure.corners import worst_corner
 from lapwing.measure.write import write_margin
 from lapwing.sizing import chosen
 
@@ -141,11 +142,11 @@ class Configuration:
 
 def worst(points, side):
     """The point that decides a row: the least value of a min row, the greatest of a max row."""
-    if side == "min":
-        return min(points, key=lambda point: point.value)
-    if side == "max":
-        return max(points, key=lambda point: point.value)
-    raise ReportError(f"a row judged by {side!r} has no worst value")
+    try:
+        index, _ = worst_corner({index: point.value for index, point in enumerate(points)}, side)
+    except MeasureError as error:
+        raise ReportError(f"a row judged by {side!r} has no worst value: {error}") from None
+    return points[index]
 
 
 def margin(value, side, limit):

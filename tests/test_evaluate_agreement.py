@@ -1,0 +1,163 @@
+"""The batched evaluator against the hold and readwrite benches run alone on each candidate's schematic."""
+
+import shutil
+import subprocess
+
+import jinja2
+import pytest
+
+from conftest import BENCHES, CASES as CASE_FILES, lobes, printed, run_post
+from lapwing import kits, netlist, sim
+from lapwing.netlist import schematic
+from lapwing.sizing import chosen, evaluate as evaluator
+from lapwing.sizing.evaluate import Unmeasured, evaluate, specification
+
+# Read-worst and write-worst skew corners of the chosen points in the signoff runs of 0e77b02. The two
+# candidates closest in write trip differ only in PG width. At the write-worst corner they trip 15 mV
+# apart on SKY130 and within 0.1 mV on SG13G2.
+CASES = {
+    "sky130": {
+        "corners": ["tt", "sf_hot", "fs_hot"],
+        "write_worst": "fs_hot",
+        "candidates": [
+            None,
+            {"pd": (0.84, 0.15), "pu": (0.42, 0.15), "pg": (0.84, 0.15)},
+            {"pd": (0.84, 0.15), "pu": (0.42, 0.15), "pg": (0.42, 0.15), "pd_right": (0.63, 0.15)},
+            {"pd": (0.84, 0.15), "pu": (0.42, 0.15), "pg": (0.50, 0.15)},
+            {"pd": (0.84, 0.15), "pu": (0.42, 0.15), "pg": (0.52, 0.15)},
+        ],
+    },
+    "ihp-sg13g2": {
+        "corners": ["tt", "fs_hot", "sf_cold"],
+        "write_worst": "sf_cold",
+        "candidates": [
+            None,
+            {"pd": (0.30, 0.13), "pu": (0.15, 0.13), "pg": (0.30, 0.13)},
+            {"pd": (0.30, 0.13), "pu": (0.15, 0.13), "pg": (0.15, 0.13), "pd_right": (0.22, 0.13)},
+            {"pd": (0.30, 0.13), "pu": (0.15, 0.13), "pg": (0.18, 0.13)},
+            {"pd": (0.30, 0.13), "pu": (0.15, 0.13), "pg": (0.19, 0.13)},
+        ],
+    },
+}
+UNEQUAL = 2
+CLOSE_TRIPS = (3, 4)
+
+# evaluator figure: (bench, supply, printed figure)
+SOURCES = {
+    "hold_snm": ("hold", "nominal", "snm_mv"),
+    "retention_snm": ("hold", "retention", "snm_mv"),
+    "leakage": ("hold", "retention", "leakage_pa"),
+    "read_snm": ("readwrite", "nominal", "read_snm_mv"),
+    "write_margin": ("readwrite", "nominal", "write_margin_mv"),
+}
+MARGIN_TOLERANCE_MV = 1.0
+LEAKAGE_TOLERANCE = 0.01
+
+
+def candidates(kit):
+    return [size or chosen(kit) for size in CASES[kit.name]["candidates"]]
+
+
+def alone(kit, folder):
+    """Every candidate's benches run one by one at each corner, and the figures that their post
+    scripts print, by (candidate, corner, bench, supply)."""
+    spec = specification(kit)
+    corners = {corner["name"]: corner for corner in spec.corners}
+    runs, points = [], {}
+    for index, candidate in enumerate(candidates(kit)):
+        for name in CASES[kit.name]["corners"]:
+            corner = corners[name]
+            supplies = {"nominal": corner["vdd"], "retention": spec.retention}
+            for bench, supply in {(bench, supply) for bench, supply, _ in SOURCES.values()}:
+                run_folder = folder / f"c{index}_{name}_{bench}_{supply}"
+                run_folder.mkdir(parents=True)
+                (run_folder / "lw_bitcell.spice").write_text(schematic(kit.name, "lw_bitcell", candidate))
+                text = sim.bench_deck(kit, corner, BENCHES / f"{bench}.spice", supplies[supply], "lw_bitcell.spice")
+                runs.append(sim.Run(run_folder.name, run_folder, f"{bench}.spice", text))
+                points[(index, name, bench, supply)] = (run_folder, supplies[supply])
+    sim.run_all(kit, runs)
+
+    figures = {}
+    for key, (run_folder, vdd) in points.items():
+        result = run_post(f"{key[2]}_post.py", run_folder, f"{vdd:g}")
+        assert result.returncode == 0, f"{run_folder}: {result.stdout}{result.stderr}"
+        figures[key] = printed(result.stdout)
+    return figures, points
+
+
+@pytest.fixture(scope="module")
+def comparisons(tmp_path_factory):
+    """Both ways of running each kit's cases, made once for the module when first asked for."""
+    made = {}
+
+    def compare(name):
+        if name not in made:
+            kit = kits.get(name)
+            folder = tmp_path_factory.mktemp(kit.short_name)
+            evaluation = evaluate(kit, candidates(kit), folder / "batched", CASES[name]["corners"])
+            figures, points = alone(kit, folder / "alone")
+            made[name] = (kit, evaluation, figures, points)
+        return made[name]
+    return compare
+
+
+@pytest.fixture(params=sorted(CASES), ids=str)
+def compared(request, comparisons):
+    return comparisons(request.param)
+
+
+def misses(kit, evaluation, figures, figure):
+    bench, supply, name = SOURCES[figure]
+    found = []
+    for index in range(len(evaluation.candidates)):
+        for corner in CASES[kit.name]["corners"]:
+            batched = evaluation.values[(index, corner)][figure]
+            single = figures[(index, corner, bench, supply)][name]
+            if isinstance(batched, Unmeasured):
+                found.append(f"candidate {index} at {corner}: unmeasured ({batched.reason}), {single:.4f} alone")
+                continue
+            tolerance = LEAKAGE_TOLERANCE * abs(single) if figure == "leakage" else MARGIN_TOLERANCE_MV
+            if not abs(batched - single) <= tolerance:
+                found.append(f"candidate {index} at {corner}: {batched:.4f} batched, {single:.4f} alone")
+    return found
+
+
+@pytest.mark.parametrize("figure", sorted(SOURCES))
+def test_batched_figures_agree_with_the_benches_run_alone(compared, figure):
+    kit, evaluation, figures, _ = compared
+    found = misses(kit, evaluation, figures, figure)
+    assert not found, "\n".join(found)
+
+
+# Listed miss: on SG13G2 the shared sweep reads the same trips as the turns in these cases, to
+# 0.05 mV, so the planted sweep is not seen there.
+@pytest.mark.parametrize("name", [
+    "sky130",
+    pytest.param("ihp-sg13g2", marks=pytest.mark.xfail(strict=True, reason="a shared sweep reads the same trips")),
+])
+def test_a_shared_write_sweep_is_caught(comparisons, tmp_path, monkeypatch, name):
+    kit, _, figures, _ = comparisons(name)
+    shutil.copytree(netlist.TEMPLATES, tmp_path / "lapwing" / "netlist" / "templates")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(CASE_FILES / "shared_write_sweep.patch")], cwd=tmp_path, check=True)
+    planted = jinja2.Environment(loader=jinja2.FileSystemLoader(tmp_path / "lapwing" / "netlist" / "templates"),
+                                 undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True,
+                                 lstrip_blocks=True)
+    monkeypatch.setattr(evaluator, "environment", lambda: planted)
+    evaluation = evaluate(kit, candidates(kit), tmp_path / "batched", CASES[kit.name]["corners"])
+    assert misses(kit, evaluation, figures, "write_margin")
+    assert not misses(kit, evaluation, figures, "read_snm")
+
+
+def test_the_skewed_candidate_has_unequal_lobes(compared):
+    kit, _, _, points = compared
+    for corner in CASES[kit.name]["corners"]:
+        run_folder, vdd = points[(UNEQUAL, corner, "readwrite", "nominal")]
+        butterfly = lobes(run_folder, vdd, "readwrite")
+        assert abs(butterfly.q_low.side - butterfly.q_high.side) > 0.005, corner
+
+
+def test_two_candidates_trip_within_50_mv_at_the_write_worst_corner(compared):
+    kit, _, figures, _ = compared
+    corner = CASES[kit.name]["write_worst"]
+    first, second = (figures[(index, corner, "readwrite", "nominal")]["write_margin_mv"] for index in CLOSE_TRIPS)
+    assert abs(first - second) < 50

@@ -4,7 +4,8 @@ lapwing-cells is a Python library of layout primitives for low-leakage SRAM, and
 it, on SKY130 (nfet_01v8 and pfet_01v8 at 1.8 V) and IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V). One
 source draws, netlists and simulates every block on both kits. So far the library holds the 6T bitcell
 `lw_bitcell` on both kits with its schematic, the `hold` and `readwrite` benches, the static stability reports,
-the SKY130 device drawer, the adapter for the SG13G2 PCells, and our own checks of two SG13G2 layout rules.
+the SKY130 device drawer, the adapter for the SG13G2 PCells, our own checks of two SG13G2 layout rules, and
+the evaluator that simulates a population of bitcell sizings at every corner for the sizing study.
 Everything else in the plan is listed as open in `signoff/pending`.
 
 ## The bitcell
@@ -48,7 +49,8 @@ layout and renders every schematic, as `build/gds/<kit>/<cell>.gds` and `build/s
 `make test` runs the tests and `make rules` our own SG13G2 rule checks on every SG13G2 layout
 (`doc/rules.rst`). `make signoff` then runs `signoff run` on both configurations, `make report` writes the
 stability reports from those runs, and `.ci/run` does all of this but the reports as CI does, with the Debian
-packages that it needs.
+packages that it needs. `make bench-sizing` times the sizing evaluator (`doc/performance.rst`) and is not part
+of CI.
 
 ## Tools
 
@@ -69,10 +71,12 @@ fault of the plan that is not built yet, so no release is cut while it holds a r
 | `lapwing/devices/` | the SKY130 MOS drawer, the SG13G2 PCell adapter, and each kit's contacts and taps |
 | `lapwing/cells/` | `bitcell.py` |
 | `lapwing/netlist/` | Jinja2 templates of the schematics and their renderer |
-| `lapwing/measure/` | butterfly SNM, write trip and standby leakage from the benches' exported data |
-| `lapwing/sizing/` | device sizes of each kit |
+| `lapwing/measure/` | butterfly SNM, write trip and standby leakage from the benches' exported data, and the worst-corner picker |
+| `lapwing/sim/` | batch ngspice runs, one process per deck, each in its own run folder |
+| `lapwing/sizing/` | device sizes of each kit, and the evaluator of a population of sizings |
 | `lapwing/views/` | the stability report's generator |
 | `benches/` | the ngspice decks that signoff runs, with their post scripts |
+| `benchmarks/` | timing of the sizing evaluator, run by `make bench-sizing` |
 | `rules/` | our own KLayout checks of the SG13G2 rules LU.b and wide-metal spacing |
 | `signoff/` | a configuration for each kit, the locked specifications and `pending` |
 | `tests/` | pytest; `tests/cases/` for inputs we write, `tests/faults/` for planted faults |
