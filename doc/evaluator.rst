@@ -88,6 +88,8 @@ reason, and asking for that candidate's worst corner of the figure fails. Two ca
   PG 1.68/0.15, at tt.
 * The same cell at SKY130 fs hot has five fixed points under a read. The butterfly code takes only
   one or three crossings, so its read SNM is unmeasured there, as the signoff bench's run would fail.
+  Cells with PG near PD do the same at sf cold. Two of the 32 candidates of the benchmark in
+  ``doc/performance.rst`` did, PD 0.965/0.18 with PG 0.82/0.2 and PD 0.945/0.15 with PG 0.705/0.155.
 
 Checks
 ------
