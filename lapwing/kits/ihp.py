@@ -76,6 +76,7 @@ RULES = {
     "pimplant_ntap_space": 0.03,
 }
 
+
 def model_lines(root, process):
     path = root / MODELS
     try:

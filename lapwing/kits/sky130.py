@@ -81,10 +81,10 @@ RULES = {
     "pimplant_ntap_space": 0.125,
 }
 
+
 def section(path, name):
     """The cards of one section of a model library, with whole paths and its calls to other sections
-    written out. ngspice reads every section of the file behind a .lib card, which takes about 4 s
-    here, against 0.2 s for the cards of the one section."""
+    written out. A .lib card naming the section loads in about 4 s here, against 0.2 s for its cards."""
     try:
         text = path.read_text()
     except OSError as error:
