@@ -81,3 +81,33 @@ shared, stay cheap.
 
 A generation of 32 candidates at the eleven corners thus takes about 16 minutes on SKY130 and
 1.5 minutes on SG13G2 batched, against under a minute either way run one candidate at a time.
+
+Attempts at a faster deck
+-------------------------
+
+Most of a write sweep's time goes into the cells that it does not move, so we tried two solver
+options that cut the cost of an unchanged device or of the matrix. ``benchmarks/evaluator_options.py``
+(run from ``benchmarks/`` at commit 8653250) takes the evaluator's own deck of the same 32 candidates
+at tt, adds the words to its ``.option`` line, and runs each variant alone, one after another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - SKY130
+     - SG13G2
+   * - as built
+     - 318.8 s
+     - 48.8 s
+   * - ``bypass=1``, which reuses a device's last evaluation while its voltages stay put
+     - 255.2 s
+     - 50.8 s
+   * - ``bypass=1 klu``, with the KLU matrix solver as well
+     - 190.9 s
+     - 53.7 s
+
+Every figure of every variant lay within 0.001 of the deck as built, in mV or pA. The SKY130 deck
+ran 40% faster with both options, which would raise its ratio from 0.04 to about 0.07, still far
+from the goal. The SG13G2 deck, whose devices are the kit's PSP model loaded through OSDI, ran no
+faster. The evaluator keeps the hold bench's options unchanged, so that the two decks are solved
+alike.

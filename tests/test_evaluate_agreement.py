@@ -3,13 +3,12 @@
 import shutil
 import subprocess
 
-import jinja2
 import pytest
 
 from conftest import BENCHES, CASES as CASE_FILES, lobes, printed, run_post
 from lapwing import kits, netlist, sim
 from lapwing.netlist import schematic
-from lapwing.sizing import chosen, evaluate as evaluator
+from lapwing.sizing import chosen
 from lapwing.sizing.evaluate import Unmeasured, evaluate, specification
 
 # Read-worst and write-worst skew corners of the chosen points in the signoff runs of 0e77b02. The two
@@ -59,7 +58,7 @@ def candidates(kit):
 
 
 def alone(kit, folder):
-    """Every candidate's benches run one by one at each corner, and the figures that their post
+    """Every candidate's benches, each run alone at each corner, and the figures that their post
     scripts print, by (candidate, corner, bench, supply)."""
     spec = specification(kit)
     corners = {corner["name"]: corner for corner in spec.corners}
@@ -137,12 +136,10 @@ def test_batched_figures_agree_with_the_benches_run_alone(compared, figure):
 ])
 def test_a_shared_write_sweep_is_caught(comparisons, tmp_path, monkeypatch, name):
     kit, _, figures, _ = comparisons(name)
-    shutil.copytree(netlist.TEMPLATES, tmp_path / "lapwing" / "netlist" / "templates")
+    templates = tmp_path / "lapwing" / "netlist" / "templates"
+    shutil.copytree(netlist.TEMPLATES, templates)
     subprocess.run(["patch", "-s", "-p1", "-i", str(CASE_FILES / "shared_write_sweep.patch")], cwd=tmp_path, check=True)
-    planted = jinja2.Environment(loader=jinja2.FileSystemLoader(tmp_path / "lapwing" / "netlist" / "templates"),
-                                 undefined=jinja2.StrictUndefined, keep_trailing_newline=True, trim_blocks=True,
-                                 lstrip_blocks=True)
-    monkeypatch.setattr(evaluator, "environment", lambda: planted)
+    monkeypatch.setattr(netlist, "TEMPLATES", templates)
     evaluation = evaluate(kit, candidates(kit), tmp_path / "batched", CASES[kit.name]["corners"])
     assert misses(kit, evaluation, figures, "write_margin")
     assert not misses(kit, evaluation, figures, "read_snm")
