@@ -7,6 +7,7 @@ readwrite at nominal supply) for the first few candidates only, and its time is 
 
 import argparse
 import random
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -56,15 +57,16 @@ def naive(kit, candidates, corners, retention, folder, workers):
             points.append((base, corner["vdd"]))
     sim.run_all(kit, runs, workers)
 
+    # A file that is missing or cannot be read fails the benchmark; only the figures count as unmeasured
     unmeasured = 0
     for base, nominal in points:
-        for compute in (
-                lambda: butterfly(*butterfly_curves(base / f"hold_{nominal:g}", "hold"), nominal),
-                lambda: butterfly(*butterfly_curves(base / f"hold_{retention:g}", "hold"), retention),
-                lambda: standby(held_state(base / f"hold_{retention:g}" / "hold_state0.txt"),
-                                held_state(base / f"hold_{retention:g}" / "hold_state1.txt"), retention),
-                lambda: butterfly(*butterfly_curves(base / f"readwrite_{nominal:g}", "readwrite"), nominal),
-                lambda: write_margin(*write_sweeps(base / f"readwrite_{nominal:g}", "readwrite"), nominal)):
+        hold, retained, read = (base / f"hold_{nominal:g}", base / f"hold_{retention:g}", base / f"readwrite_{nominal:g}")
+        curves = [(butterfly_curves(hold, "hold"), nominal), (butterfly_curves(retained, "hold"), retention),
+                  (butterfly_curves(read, "readwrite"), nominal)]
+        states = [held_state(retained / f"hold_state{state}.txt") for state in (0, 1)]
+        sweeps = write_sweeps(read, "readwrite")
+        for compute in [lambda pair=pair: butterfly(*pair[0], pair[1]) for pair in curves] + [
+                lambda: standby(*states, retention), lambda: write_margin(*sweeps, nominal)]:
             try:
                 compute()
             except MeasureError:
@@ -83,6 +85,8 @@ def loading(kit, corners, folder):
 
 
 def bench(kit, count, subset, folder, workers):
+    for part in ("naive", "loading"):
+        shutil.rmtree(folder / part, ignore_errors=True)
     spec = specification(kit)
     corners = spec.corners
     candidates = population(kit, count)
