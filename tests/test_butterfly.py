@@ -1,10 +1,10 @@
+import math
+
 import pytest
 
 from lapwing.measure import MeasureError
-import math
-
-from lapwing.measure.butterfly import (CROSSING_TOLERANCE, RISE_LIMIT, STEP_LIMIT, SWEEP_TOLERANCE, butterfly,
-                                       find_crossings, transfer)
+from lapwing.measure.butterfly import (CROSSING_TOLERANCE, HELD_LEVELS, RISE_LIMIT, STEP_LIMIT, SWEEP_TOLERANCE,
+                                       butterfly, find_crossings, transfer)
 
 VDD = 1.8
 STEP = 0.005
@@ -28,19 +28,24 @@ def curves(right, left, sweep=None):
             transfer(sweep, sweep, [left(value) for value in sweep]))
 
 
-def closed_form(right, left):
+def square(knee, knee_gain, foot, foot_gain):
     """Largest square in the Q-low lobe, below QB = R(Q) and right of Q = L(QB).
 
-    R falls from VDD to 0 between r1 and r2 with gain gr = VDD / (r2 - r1), and L likewise. When
-    r1 + l2 <= VDD the square stands on the foot of L's vertical edge, (0, l2), and reaches R's slope:
-    l2 + s = gr (r2 - s). Otherwise it hangs from R's knee, (r1, VDD), and reaches L's slope:
-    r1 - s = gl (l2 - VDD + s). The Q-high lobe is the same with R and L exchanged.
+    R leaves VDD at its knee, Q = knee, falling with gain knee_gain, and L reaches 0 at its foot,
+    QB = foot, falling there with gain foot_gain. When knee + foot <= VDD the square stands on the
+    foot of L's vertical edge, (0, foot), and reaches R's slope: foot + s = VDD - knee_gain (s - knee).
+    Otherwise it hangs from R's knee, (knee, VDD), and reaches L's slope:
+    knee - s = foot_gain (foot - VDD + s). The Q-high lobe is the same with R and L exchanged.
     """
+    if knee + foot <= VDD:
+        return (VDD - foot + knee_gain * knee) / (knee_gain + 1)
+    return (knee + foot_gain * (VDD - foot)) / (foot_gain + 1)
+
+
+def closed_form(right, left):
+    """Q-low lobe of two inverters that fall linearly from VDD to 0 between two input voltages."""
     (r1, r2), (l1, l2) = right, left
-    gain_right, gain_left = VDD / (r2 - r1), VDD / (l2 - l1)
-    if r1 + l2 <= VDD:
-        return (gain_right * r2 - l2) / (gain_right + 1)
-    return (r1 + gain_left * (VDD - l2)) / (gain_left + 1)
+    return square(r1, VDD / (r2 - r1), l2, VDD / (l2 - l1))
 
 
 # (right inverter, left inverter, Q-low lobe, Q-high lobe), in V
@@ -122,6 +127,137 @@ def test_lobe_of_a_few_millivolts_is_measured(steep, other):
     assert lobes.snm == pytest.approx(small, abs=1e-9)
 
 
+def knots(*points):
+    """A curve through the given (input, output) points, linear between them."""
+    def curve(vin):
+        for (start, low), (end, high) in zip(points, points[1:]):
+            if start <= vin <= end:
+                return low + (high - low) * (vin - start) / (end - start)
+        raise ValueError(vin)
+    return curve
+
+
+def steps(knee, first, middle, second, fall, foot):
+    """A read-disturbed inverter: VDD up to its knee, a steep fall to `middle` at `first`, a shallow
+    part down to `fall` at `second`, and a steep fall to 0 at its foot."""
+    return knots((0.0, VDD), (knee, VDD), (first, middle), (second, fall), (foot, 0.0), (VDD, 0.0))
+
+
+def pair(right, left, sweep=None):
+    sweep = grid() if sweep is None else sweep
+    return (transfer(sweep, sweep, [right(value) for value in sweep]),
+            transfer(sweep, sweep, [left(value) for value in sweep]))
+
+
+def gap(right, left, offset):
+    """Q on QB = R(Q) minus Q on Q = L(QB) along the line QB - Q = offset, found by bisection."""
+    def solve(rising):
+        low, high = 0.0, VDD
+        for _ in range(200):
+            middle = (low + high) / 2
+            low, high = (middle, high) if rising(middle) < 0 else (low, middle)
+        return low
+    on_right = solve(lambda q: q + offset - right(q))
+    on_left = left(solve(lambda qb: qb - left(qb) - offset))
+    return on_right - on_left
+
+
+# Both inverters fall 0.6 V steeply into a shallow middle through about (0.9, 0.9), which gives five
+# crossings: the two held states, two unstable points and a stable middle point. The right one leaves
+# VDD sooner and reaches 0 later.
+RIGHT_STEPS = (0.06, 0.16, 1.2, 1.6, 0.6, 1.72)
+LEFT_STEPS = (0.10, 0.20, 1.2, 1.6, 0.6, 1.70)
+
+
+def test_five_crossing_lobes_match_the_closed_form():
+    # Q low: R's knee 0.06 with gain 6 and L's foot 1.70 with gain 6 sum to 1.76, so the square stands
+    # on the foot, 0.46 / 7 V. Q high: L's knee 0.10 with gain 6 and R's foot 1.72 with gain 5 sum to
+    # 1.82, so it hangs from the knee, 0.5 / 6 V.
+    assert square(0.06, 6, 1.70, 6) == pytest.approx(0.46 / 7, abs=1e-12)
+    assert square(0.10, 6, 1.72, 5) == pytest.approx(0.5 / 6, abs=1e-12)
+
+
+@pytest.mark.parametrize("right, left, q_low, q_high", [
+    (RIGHT_STEPS, LEFT_STEPS, 0.46 / 7, 0.5 / 6),
+    (LEFT_STEPS, RIGHT_STEPS, 0.5 / 6, 0.46 / 7),
+], ids=["smaller_lobe_at_q_low", "smaller_lobe_at_q_high"])
+def test_five_crossings_measure_the_outer_lobes_not_the_larger_middle_loops(right, left, q_low, q_high):
+    right, left = steps(*right), steps(*left)
+    lobes = butterfly(*pair(right, left), VDD)
+    assert lobes.crossings == 5
+    assert lobes.q_low.side == pytest.approx(q_low, abs=1e-9)
+    assert lobes.q_high.side == pytest.approx(q_high, abs=1e-9)
+    assert lobes.snm == pytest.approx(min(q_low, q_high), abs=1e-9)
+    assert lobes.worst == ("q_low" if q_low < q_high else "q_high")
+
+    # On the lines through the knots at (1.6, 0.6) and (0.6, 1.6) alone, each loop around the middle
+    # point is over 4 times the larger lobe
+    middle = [point for point in lobes.points if abs(point[0] - point[1]) < 0.1]
+    assert len(middle) == 1
+    for offset in (-1.0, 1.0):
+        assert abs(gap(right, left, offset)) > 4 * max(q_low, q_high)
+
+
+def test_mid_rail_stable_point_at_an_end_holds_no_state():
+    # The left inverter tops out at 1.2 V, so the Q-high state and its unstable point are gone. The
+    # first crossing is the middle point, whose levels differ by 14 mV. The loop beside it spans 412 mV
+    # on the line through the left inverter's knot at (0.6, 1.6), and the Q-low lobe stays at 0.46 / 7 V.
+    right = steps(*RIGHT_STEPS)
+    capped = knots((0.0, 1.2), (0.2, 1.2), (1.6, 0.6), (1.7, 0.0), (VDD, 0.0))
+    lobes = butterfly(*pair(right, capped), VDD)
+    assert lobes.crossings == 3
+    q, qb = lobes.points[0]
+    assert 0 < q - qb < 0.1
+    assert lobes.q_low.side == pytest.approx(0.46 / 7, abs=1e-9)
+    assert (lobes.q_high.side, lobes.snm) == (0.0, 0.0)
+    assert gap(right, capped, 1.0) == pytest.approx(-7 / 17, abs=1e-9)
+
+    mirrored = butterfly(*pair(capped, right), VDD)
+    assert mirrored.crossings == 3
+    assert mirrored.q_high.side == pytest.approx(0.46 / 7, abs=1e-9)
+    assert (mirrored.q_low.side, mirrored.snm) == (0.0, 0.0)
+
+
+def shifted(shift):
+    """Inverters of gain 16 / 11 outside and 2 / 3 in the middle, with the left one's middle raised by
+    shift. The loop between the right unstable point and the middle point then spans
+    (1.35 - 16 shift) / 27 V on the line through the left inverter's knee at (1.0 + shift, 0.75)."""
+    right = knots((0.0, VDD), (0.2, VDD), (0.75, 1.0), (1.05, 0.8), (1.6, 0.0), (VDD, 0.0))
+    left = knots((0.0, VDD), (0.2, VDD), (0.75, 1.0 + shift), (1.05, 0.8 + shift), (1.6, 0.0), (VDD, 0.0))
+    return right, left
+
+
+@pytest.mark.parametrize("loop, crossings", [(0.99, 4), (1.01, 5)])
+def test_loop_within_the_tolerance_merges_two_crossings_and_the_lobes_are_measured(loop, crossings):
+    # Both lobes run from the foot at 1.6 V to the knee at 0.2 V, 200 mV, whatever the middle does
+    loop *= CROSSING_TOLERANCE * VDD
+    right, left = shifted((1.35 - 27 * loop) / 16)
+    assert gap(right, left, -0.25 - (1.35 - 27 * loop) / 16) == pytest.approx(loop, abs=1e-9)
+    lobes = butterfly(*pair(right, left), VDD)
+    assert lobes.crossings == crossings
+    assert lobes.q_low.side == pytest.approx(0.2, abs=1e-9)
+    assert lobes.q_high.side == pytest.approx(0.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("share, held", [(0.99, False), (1.01, True)])
+@pytest.mark.parametrize("weak", ["right", "left"])
+def test_end_crossing_just_past_half_the_supply_holds_its_state(share, held, weak):
+    # The weak inverter tops out at `high`, so the end crossing on its side lies at levels `high` apart
+    high = share * HELD_LEVELS * VDD
+    strong, other = inverter(0.54, 0.85), inverter(0.81, 1.17, high=high)
+    right, left = (other, strong) if weak == "right" else (strong, other)
+    lobes = butterfly(*pair(right, left), VDD)
+    assert lobes.crossings == 3
+    end = lobes.points[-1] if weak == "right" else lobes.points[0]
+    assert abs(end[0] - end[1]) == pytest.approx(high, abs=1e-9)
+    weak_lobe, strong_lobe = (lobes.q_low, lobes.q_high) if weak == "right" else (lobes.q_high, lobes.q_low)
+    assert strong_lobe.side > 0.3
+    if held:
+        assert weak_lobe.side > 0.1
+    else:
+        assert (weak_lobe.side, lobes.snm) == (0.0, 0.0)
+
+
 NEAR = 0.99 * CROSSING_TOLERANCE * VDD
 FAR = 1.01 * CROSSING_TOLERANCE * VDD
 LOBE = 0.005
@@ -143,11 +279,17 @@ def test_crossings_on_the_lines(sides, expected):
     assert find_crossings(sides, CROSSING_TOLERANCE * VDD) == expected
 
 
-def test_curves_crossing_more_than_three_times_fail():
+def test_six_crossings_hold_only_the_stable_end_and_read_0():
+    # Q = VDD - QB + w(QB) against QB = VDD - Q, with w = 0.05 sin(5 pi QB / VDD), crosses at six
+    # zeros of w. On each line of slope +1 the gap in Q is w / 2, so the Q-high lobe beside the stable
+    # end at (VDD, 0) is 25 mV. At (0, VDD) w rises towards the end, which makes that crossing
+    # unstable, and the region before it has the curves the other way round, so it holds no Q-low state.
     sweep = grid()
     wavy = [VDD - value + 0.05 * math.sin(2 * math.pi * 2.5 * value / VDD) for value in sweep]
-    with pytest.raises(MeasureError, match="cross 6 times"):
-        butterfly(transfer(sweep, sweep, [VDD - value for value in sweep]), transfer(sweep, sweep, wavy), VDD)
+    lobes = butterfly(transfer(sweep, sweep, [VDD - value for value in sweep]), transfer(sweep, sweep, wavy), VDD)
+    assert lobes.crossings == 6
+    assert lobes.q_high.side == pytest.approx(0.025, abs=1e-12)
+    assert (lobes.q_low.side, lobes.snm) == (0.0, 0.0)
 
 
 def bumped(curve, index, rise):

@@ -1,13 +1,19 @@
 """Static noise margin from the butterfly of two forced transfer curves.
 
 The Q-forced curve gives QB against Q and the QB-forced curve gives Q against QB. Drawn in the
-(Q, QB) plane they close two lobes, one around each stored state. The largest axis-aligned square
-in a lobe has two opposite corners on the two curves, on one line of slope +1. Each monotone
-decreasing curve crosses such a line once, the side of the square on that line is the distance in
-Q between the two crossings, and with linear interpolation between samples the longest side lies on
-a line through a sample of either curve, so we evaluate exactly those lines. A lobe is only the region
-between the curves' middle crossing and a stable outer crossing: a cell with one crossing holds one
-state, and the region that its curves enclose with the sweep's ends is no lobe, so its SNM is 0.
+(Q, QB) plane they enclose a lobe beside each held state. The largest axis-aligned square in a lobe
+has two opposite corners on the two curves, on one line of slope +1. Each monotone decreasing curve
+crosses such a line once, the side of the square on that line is the distance in Q between the two
+crossings, and with linear interpolation between samples the longest side lies on a line through a
+sample of either curve, so we evaluate exactly those lines.
+
+Lobes are chosen by position along those lines, never by the count of crossings. A held state is
+an end crossing, the first (Q high) or the last (Q low), whose levels differ by at least VDD/2 that
+way. Its lobe lies between it and the next crossing inward, on the lines where the curves lie in a
+lobe's order, and a state that is not held reads 0. So one crossing reads 0, and so does a mid-rail
+stable point at an end or an unstable end crossing, which has the curves the other way round. Loops
+around a stable point in the middle hold no data and never count. Two crossings closer than the
+crossing tolerance merge, so an even count is measured as well.
 """
 
 from bisect import bisect_left
@@ -30,8 +36,8 @@ RISE_LIMIT = 0.002
 # and the sweep itself is only held to reach the rails within SWEEP_TOLERANCE.
 CROSSING_TOLERANCE = 0.001
 
-# A bitcell's curves cross once (one state) or three times (two states and the middle point)
-MOST_CROSSINGS = 3
+# An end crossing holds a state if its levels differ by this fraction of VDD
+HELD_LEVELS = 0.5
 
 
 @dataclass(frozen=True)
@@ -53,6 +59,7 @@ class Butterfly:
     q_low: Lobe
     q_high: Lobe
     crossings: int
+    points: tuple = ()  # (Q, QB) of each crossing, Q falling
 
     @property
     def snm(self):
@@ -143,6 +150,32 @@ def find_crossings(sides, tolerance):
     return found
 
 
+def crossing_point(squares, crossing):
+    """(Q, QB) where the curves meet: the zero of the gap between two lines of opposite sides, or the
+    line of least gap in a run within the tolerance."""
+    before, after = crossing
+    if after - before == 1:
+        low, high = squares[before], squares[after]
+        share = low[0] / (low[0] - high[0])
+        between = [one + share * (other - one) for one, other in zip(low, high)]
+    else:
+        between = min(squares[before + 1:after], key=lambda square: abs(square[0]))
+    _, on_q_forced, on_qb_forced, offset = between
+    q = (on_q_forced + on_qb_forced) / 2
+    return q, q + offset
+
+
+def largest(squares, sign):
+    """The largest square among lines whose gap has the given sign: positive where the Q-forced
+    curve lies right of the other, which is the Q-low lobe."""
+    lobe = Lobe(0.0)
+    for side, on_q_forced, on_qb_forced, offset in squares:
+        if sign * side > lobe.side:
+            corner = on_qb_forced if sign > 0 else on_q_forced
+            lobe = Lobe(sign * side, corner, corner + offset)
+    return lobe
+
+
 def butterfly(q_forced, qb_forced, vdd):
     """Both lobes from the Q-forced curve (QB read) and the QB-forced curve (Q read)."""
     if not vdd > 0:
@@ -172,15 +205,17 @@ def butterfly(q_forced, qb_forced, vdd):
         on_qb_forced = _crossing(read_offsets, read_positions, offset)
         squares.append((on_q_forced - on_qb_forced, on_q_forced, on_qb_forced, offset))
 
-    # lobes between neighbouring crossings
+    # held states at the ends, each with its lobe up to the next crossing inward
     crossings = find_crossings([side for side, *_ in squares], CROSSING_TOLERANCE * vdd)
-    if not 1 <= len(crossings) <= MOST_CROSSINGS:
-        raise MeasureError(f"the curves cross {len(crossings)} times, where a bitcell's cross once or {MOST_CROSSINGS} times")
+    if not crossings:
+        raise MeasureError("the curves do not cross")
+    points = tuple(crossing_point(squares, crossing) for crossing in crossings)
     q_low = q_high = Lobe(0.0)
-    for (_, after), (before, _) in zip(crossings, crossings[1:]):
-        for side, on_q_forced, on_qb_forced, offset in squares[after:before + 1]:
-            if side > q_low.side:
-                q_low = Lobe(side, on_qb_forced, on_qb_forced + offset)
-            elif -side > q_high.side:
-                q_high = Lobe(-side, on_q_forced, on_q_forced + offset)
-    return Butterfly(q_low, q_high, len(crossings))
+    if len(crossings) > 1:
+        q, qb = points[0]
+        if q - qb >= HELD_LEVELS * vdd:
+            q_high = largest(squares[crossings[0][1]:crossings[1][0] + 1], -1)
+        q, qb = points[-1]
+        if qb - q >= HELD_LEVELS * vdd:
+            q_low = largest(squares[crossings[-2][1]:crossings[-1][0] + 1], 1)
+    return Butterfly(q_low, q_high, len(crossings), points)
