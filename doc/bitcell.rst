@@ -150,18 +150,42 @@ The read and write bench
 
 ``benches/readwrite.spice`` runs at nominal supply only, with WL at VDD. Its first half is the hold
 bench's butterfly with the word line high, so both bitlines at VDD pull on the node that holds 0,
-and ``benches/readwrite_post.py`` prints the smaller lobe as ``read_snm_mv``. A cell that a read
-destroys has one crossing and reads 0.
+and ``benches/readwrite_post.py`` prints the smaller lobe as ``read_snm_mv``. Lobes are chosen by
+position along the curves, never by the count of crossings. A held state is an end crossing whose
+levels differ by at least VDD/2, and its lobe runs from it to the next crossing inward. So a cell
+that a read destroys has one crossing and reads 0, and so does a skewed cell whose first crossing is
+a mid-rail stable point, such as PD 0.84/0.45 with the right PD at 0.72/0.45, PU 0.42/0.45 and PG
+1.68/0.15 at SKY130 fs hot, which has lost its Q-high state. Cells with PG near PD can cross five
+times under a read. The loops around their middle point hold no data and do not count, and a middle
+loop narrower than 0.1% of VDD merges two crossings into one, so an even count is measured too.
 
 The second half measures the write trip. With Q holding 1, set by ``.nodeset``, BL falls from VDD
 to -VDD/2 in 5 mV steps while BLB stays at VDD, and the trip is the BL voltage at which Q falls
 through QB. The same is done for QB with BLB, and the smaller trip is printed as
 ``write_margin_mv``. For example, at tt the BL sweep trips at 633 mV, so a write driver has that much
 room above ground. A cell that only flips with its bitline below ground prints a negative margin,
-which fails the row on its value without voiding the run. The run fails if a sweep never trips, if
-the cell flips back, or if the cell has already flipped at the sweep's first point, since it then
-holds no 1 to write. A cell that a read destroys fails that check on one side, because both
-sweeps start in the read condition, so its whole readwrite run fails and neither row gets a value.
+which fails the row on its value without voiding the run. The run fails if a sweep never trips or
+if the cell flips back. A cell that has already flipped at a sweep's first point holds no 1 to
+write. Both sweeps start in the read condition, so that is a cell that a read destroys. Its run
+still prints ``read_snm_mv``, 0 here, and prints no write figure, so the write row fails as not
+measured while the read row is judged on its value. A fault that destroys the read is thus caught
+on ``read_snm`` rather than lost in a failed run.
+
+``tests/cases/read_destroyed_sizes.patch`` plants such a cell in a copy: PD at the kit minimum and
+PG at four times it (0.42/0.15 and 1.68/0.15 on SKY130, 0.15/0.13 and 0.60/0.13 on SG13G2). In a
+schematic probe at each corner it lost its read lobe at SKY130 ff hot, sf cold and sf hot, and at
+no SG13G2 corner, where its read SNM stayed between 41 and 196 mV. ``signoff sim`` of the readwrite
+bench on the patched SKY130 copy gave:
+
+======  ======================================  ==================================================
+Corner  ``read_snm``                            ``write_margin``
+======  ======================================  ==================================================
+tt      43.679 mV, missed (at least 100)        982.897 mV, met
+sf hot  0 mV, missed                            not measured, no ``write_margin_mv`` printed
+======  ======================================  ==================================================
+
+At SG13G2 tt the same sizes gave 131.211 mV read and 542.997 mV write, both met.
+``tests/test_read_destroyed.py`` applies the patch and runs the bench at SKY130 sf hot.
 
 Hold and read are separate benches because at 0.6 V some mismatch samples cannot be written at
 all, and a write measure that fails would void the retention rows too.

@@ -4,7 +4,7 @@ import pytest
 
 from lapwing.measure import MeasureError
 from lapwing.measure.butterfly import STEP_LIMIT, SWEEP_TOLERANCE
-from lapwing.measure.write import FLOOR, trip, write_margin, write_sweep
+from lapwing.measure.write import FLOOR, AlreadyFlipped, trip, write_margin, write_sweep
 
 VDD = 1.8
 STEP = 0.005
@@ -53,20 +53,103 @@ def test_cell_that_never_trips_fails():
 
 def test_cell_flipped_at_the_first_point_fails():
     trip("BL sweep", sweep(VDD - 0.0025), VDD)
-    with pytest.raises(MeasureError, match="flipped at the sweep's first point"):
+    with pytest.raises(AlreadyFlipped, match="flipped at the sweep's first point"):
         trip("BL sweep", sweep(VDD + 0.0025), VDD)
+
+
+def at_one_point(share):
+    """Nodes split by share x the tolerance at the first point, as a cell that a read leaves at a single point."""
+    start = sweep(VDD - share * SWEEP_TOLERANCE * VDD / (2 * SLOPE))
+    assert start.high[0] - start.low[0] == pytest.approx(share * SWEEP_TOLERANCE * VDD, rel=1e-9)
+    return start
 
 
 @pytest.mark.parametrize("share, holds", [(1.01, True), (0.99, False)])
 def test_nodes_at_one_point_hold_no_one(share, holds):
-    # nodes split by share x the tolerance at the first point, as a cell that a read leaves at a single point
-    start = sweep(VDD - share * SWEEP_TOLERANCE * VDD / (2 * SLOPE))
-    assert start.high[0] - start.low[0] == pytest.approx(share * SWEEP_TOLERANCE * VDD, rel=1e-9)
+    start = at_one_point(share)
     if holds:
         trip("BL sweep", start, VDD)
     else:
-        with pytest.raises(MeasureError, match="flipped at the sweep's first point"):
+        with pytest.raises(AlreadyFlipped, match="flipped at the sweep's first point"):
             trip("BL sweep", start, VDD)
+
+
+def test_cell_destroyed_by_a_read_fails_as_already_flipped_on_both_sides():
+    # nodes equal at the first point, then the node meant to hold 1 falls with the bitline
+    destroyed = sweep(VDD)
+    assert destroyed.high[0] == destroyed.low[0]
+    with pytest.raises(AlreadyFlipped) as raised:
+        write_margin(destroyed, destroyed, VDD)
+    assert str(raised.value) == ("BL sweep: the cell has flipped at the sweep's first point, bitline at 1.8 V, "
+                                 "so it holds no 1 to write; BLB sweep: the cell has flipped at the sweep's "
+                                 "first point, bitline at 1.8 V, so it holds no 1 to write")
+
+
+@pytest.mark.parametrize("flipped_side", ["BL sweep", "BLB sweep"])
+def test_one_side_flipped_at_the_first_point_fails_as_already_flipped(flipped_side):
+    sweeps = [sweep(0.4625), sweep(0.4625)]
+    names = ["BL sweep", "BLB sweep"]
+    sweeps[names.index(flipped_side)] = sweep(VDD + 0.0025)
+    with pytest.raises(AlreadyFlipped) as raised:
+        write_margin(*sweeps, VDD)
+    assert str(raised.value).startswith(f"{flipped_side}: the cell has flipped at the sweep's first point")
+    assert ";" not in str(raised.value)
+
+
+@pytest.mark.parametrize("flipped_side", ["BL sweep", "BLB sweep"])
+@pytest.mark.parametrize("share, holds", [(1.01, True), (0.99, False)])
+def test_write_margin_at_one_point_just_past_the_tolerance(flipped_side, share, holds):
+    sweeps = [sweep(0.4625), sweep(0.4625)]
+    sweeps[["BL sweep", "BLB sweep"].index(flipped_side)] = at_one_point(share)
+    if holds:
+        assert write_margin(*sweeps, VDD).margin == pytest.approx(0.4625, abs=1e-12)
+    else:
+        with pytest.raises(AlreadyFlipped, match=f"^{flipped_side}: "):
+            write_margin(*sweeps, VDD)
+
+
+def never_tripping():
+    return sweep(FLOOR * VDD - 0.0025)
+
+
+def cut_short():
+    tripped = sweep(0.4625)
+    return write_sweep(tripped.bitline, tripped.high, tripped.low[:-1])
+
+
+@pytest.mark.parametrize("garbled, message", [(never_tripping, "no trip with the bitline down to -0.9 V"),
+                                              (cut_short, "541 bitline, 541 high-node and 540 low-node points")])
+@pytest.mark.parametrize("flipped_first", [True, False])
+def test_other_fault_wins_over_a_flipped_start(garbled, message, flipped_first):
+    flipped = sweep(VDD)
+    sweeps = (flipped, garbled()) if flipped_first else (garbled(), flipped)
+    with pytest.raises(MeasureError, match=message) as raised:
+        write_margin(*sweeps, VDD)
+    assert not isinstance(raised.value, AlreadyFlipped)
+
+
+@pytest.mark.parametrize("share, swapped", [(0.99, False), (1.01, True)])
+def test_flipped_start_that_later_holds_one_fails(share, swapped):
+    # the node meant to hold 1 rises past the other by share x the tolerance halfway down the sweep
+    destroyed = sweep(VDD)
+    high = list(destroyed.high)
+    high[270] = destroyed.low[270] + share * SWEEP_TOLERANCE * VDD
+    garbled = write_sweep(destroyed.bitline, high, destroyed.low)
+    if swapped:
+        with pytest.raises(MeasureError, match="holds 1 at bitline 0.45 V, which a falling bitline cannot do") as raised:
+            trip("BL sweep", garbled, VDD)
+        assert not isinstance(raised.value, AlreadyFlipped)
+    else:
+        with pytest.raises(AlreadyFlipped):
+            trip("BL sweep", garbled, VDD)
+
+
+def test_swapped_sweeps_fail():
+    # a Q-holding sweep read with its nodes the wrong way round starts flipped and ends holding 1
+    tripped = sweep(0.4625)
+    with pytest.raises(MeasureError, match="holds no 1 at the sweep's first point but holds 1 at bitline") as raised:
+        write_margin(write_sweep(tripped.bitline, tripped.low, tripped.high), sweep(0.6125), VDD)
+    assert not isinstance(raised.value, AlreadyFlipped)
 
 
 def test_cell_flipping_back_fails():
