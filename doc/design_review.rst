@@ -1,12 +1,16 @@
 Design review findings
 ======================
 
-The plan of lapwing-cells went through three reviews before and during the first design work. This
-table takes each finding in the order of the plan's design review, with the case that failed, what
-we do about it, and the test or run that covers it. Where the covering part is not built yet, the
-row names that part, and the part stands in ``signoff/pending`` until it is.
+The plan of lapwing-cells went through three reviews before and during the first design work. Three
+more faults, findings 20 to 22, showed up when the sizing evaluator and the readwrite bench ran, and
+one more review of the changed plan and of the next work items (the repair of those faults, the DNM
+bench and the primitives) widened finding 21 and found 23 to 27. This table takes each finding in
+the order of the plan's design review, with the case that failed, what we do about it, and the test
+or run that covers it. Where the covering part is not built yet, the row names that part, and the
+part stands in ``signoff/pending`` until it is.
 
-Figures in the failing cases are the reviewers' schematic probes, as the plan records them.
+Figures in the failing cases are the reviewers' schematic probes, as the plan records them, except
+the times of finding 20, which come from the ``make bench-sizing`` run in ``doc/performance.rst``.
 Findings 14 and 15 were found a second time by reading the plan and the specification, and both
 hold against the plan as written.
 
@@ -142,12 +146,12 @@ hold against the plan as written.
      - high
      - One shared bitline sweep for all candidates let one candidate's flip knock the others off
        their held state, reading write margins up to four times too high.
-     - Each candidate's write sweep runs in turn in the same process, every other word line low.
+     - No write sweep is shared. Each candidate's sweeps first ran in turn in the population's
+       deck, and now run in a write deck of its own (finding 20).
      - ``test_batched_figures_agree_with_the_benches_run_alone`` in
        ``tests/test_evaluate_agreement.py``, with two candidates that trip within 50 mV of each other
        at each kit's write-worst corner, and ``test_a_shared_write_sweep_is_caught``, which plants a
-       shared sweep. It is caught on SKY130 and is a listed miss on SG13G2, where the shared sweep
-       read the same trips.
+       shared sweep in a copy. It is caught on both kits.
    * - 18
      - medium
      - The sizing study's area was the pitch while the row judges the bounding box, and two points
@@ -162,3 +166,99 @@ hold against the plan as written.
      - ``.ic`` at 0 on the latch nets as the power-up DOUT, and the Verilog holds X until each
        column's first read.
      - Pending with ``lapwing:bench:pattern`` and ``lapwing:view:verilog``.
+   * - 20
+     - high
+     - The fix of finding 17 solved the whole population at every point of each candidate's write
+       sweep, so the time grew with the square of the population. 32 candidates at 11 corners took
+       989 s on SKY130 against 44 s run one at a time. No option of a shared sweep keeps the solver's
+       fallback from resetting held cells, and on SG13G2 its wrong trips look clean.
+     - Each candidate gets a small write deck of its own at each corner, so the time grows linearly
+       with the population. Four fold-tracing decks, which would have shared the sweep, were tried
+       and are recorded in ``doc/evaluator.rst``.
+     - ``make bench-sizing`` at 8, 32 and 64 candidates (``doc/performance.rst``).
+       ``test_batched_figures_agree_with_the_benches_run_alone``,
+       ``test_a_shared_write_sweep_is_caught`` and ``test_a_false_start_in_the_write_deck_is_refused``
+       in ``tests/test_evaluate_agreement.py``, and
+       ``test_each_candidate_has_a_write_deck_of_its_own_at_each_corner`` in ``tests/test_evaluate.py``.
+       The fold-tracing deck stays open with ``lapwing:study:write_trace``.
+   * - 21
+     - medium
+     - Lobes were picked by the number of crossings. Read butterflies that cross five times were
+       refused, a skewed SKY130 cell at fs hot whose first crossing is a stable mid-rail point read
+       24.9 mV for a state it no longer holds, and a middle loop under 1 mV merged two crossings into
+       an even count.
+     - Lobes by position. An end crossing holds a state when its levels lie at least VDD/2 apart, and
+       its lobe reaches to the next crossing inward. A state not held reads 0, and an even count of
+       crossings is accepted.
+     - ``test_five_crossing_lobes_match_the_closed_form``,
+       ``test_five_crossings_measure_the_outer_lobes_not_the_larger_middle_loops``,
+       ``test_mid_rail_stable_point_at_an_end_holds_no_state``,
+       ``test_loop_within_the_tolerance_merges_two_crossings_and_the_lobes_are_measured`` and
+       ``test_end_crossing_just_past_half_the_supply_holds_its_state`` in ``tests/test_butterfly.py``.
+       On ngspice curves in ``tests/test_butterfly_cells.py``,
+       ``test_skewed_cell_at_fs_hot_has_lost_its_q_high_state_and_reads_0_not_24_9_mv``,
+       ``test_middle_loop_under_1_mv_at_sf_cold_merges_two_crossings_and_the_lobes_are_measured`` and
+       ``test_benchmark_candidates_crossing_five_times_at_sf_cold_read_their_outer_lobes`` (candidates
+       8 and 26 of the benchmark). The evaluator's case is
+       ``test_a_read_butterfly_with_five_crossings_is_measured_on_its_outer_lobes`` in
+       ``tests/test_evaluate.py``.
+   * - 22
+     - medium
+     - A cell that a read destroys has already flipped at the first point of its write sweep, which
+       voided the whole readwrite run. No read SNM was recorded, so the halved-PD fault could only
+       crash the bench, never fail ``read_snm``.
+     - The bench prints read SNM 0 and no write figure. The write row fails as unmeasured and the read
+       row on its value.
+     - ``test_cell_destroyed_by_a_read_prints_a_read_snm_of_zero_and_no_write_figure`` and
+       ``test_one_side_flipped_at_the_start_prints_no_write_figure`` in
+       ``tests/test_readwrite_post.py``,
+       ``test_cell_destroyed_by_a_read_fails_as_already_flipped_on_both_sides`` in
+       ``tests/test_write.py``, and ``tests/test_read_destroyed.py``, which applies
+       ``tests/cases/read_destroyed_sizes.patch`` (PD at the kit minimum, PG at four times it) to a
+       copy. A ``signoff sim`` run of ``readwrite`` on such a copy printed read SNM 0 at SKY130 sf hot
+       and left the write row unmeasured. At tt those sizes keep a read lobe on both kits (43.7 mV on
+       SKY130, 131.2 mV on SG13G2), so the read row is judged on its value there, and the test lists
+       that case as a miss.
+   * - 23
+     - high
+     - The DNM rows are stretch rows, whose failed runs signoff only notes, so neither the bench's own
+       checks nor the first-amplitude fault could fail CI. A cell that flips at 0.95 times its SNM
+       would still sign off.
+     - The bench prints ``check_failures``, which counts every failed check, a table short of its ten
+       amplitudes and a DNM that is not the table's least entry. A binding project row ``dnm_checks``
+       allows none, and the fault names that row.
+     - Pending with ``lapwing:bench:dnm`` and ``lapwing:fault:dnm_first_amplitude``.
+   * - 24
+     - medium
+     - A DNM deck cannot open the extracted storage loop. Signoff places the extracted cell ahead of
+       the deck and ngspice keeps the first definition, so an opened copy under a new name would
+       simulate the schematic while the report says extracted.
+     - ``dnm`` is a ``command`` bench on ``lw_bitcell`` that rewrites ``$SIGNOFF_NETLIST``. It finds
+       the four inverter gates by connectivity and fails unless it finds exactly four.
+     - Pending with ``lapwing:bench:dnm``, whose level check at Vn = 0 runs on the extracted netlist.
+   * - 25
+     - medium
+     - The CI budget left out ``sense_mismatch_slow``, ``pattern_test_slow``, the SKY130 fs-hot
+       pattern row and most of the DNM variants, and came to 46 to 56 minutes against the 45 we keep
+       to.
+     - These rows go in the budget. The cut is chosen from measured times before the tile is built,
+       and DNM variants run as separate signoff points so that both cores share them.
+     - ``doc/ci_budget.rst``, which holds the measured times of the steps built so far from a 2-core
+       run. It will carry these rows, measured the same way, once the DNM bench and the tile exist
+       (``lapwing:bench:dnm``, ``lapwing:block:lw_tile8``).
+   * - 26
+     - low-medium
+     - The evaluator's goal of 50 times the speed of one run per candidate was out of reach. Model
+       loading is a third of each run, which bounds batching near 1.5, and near 20 to 29 against the
+       usual ``.lib`` flow on SKY130.
+     - The evaluator is judged on its time per candidate at 64 candidates against 8, at most 1.2
+       times, and on its time at 32 against the simulation work alone, at most 1.25 times. The
+       benchmark prints the ratios against one run per candidate beside their ceilings.
+     - ``make bench-sizing`` and ``doc/performance.rst``. A goal that is not met stays open with
+       ``lapwing:study:evaluator_speed``.
+   * - 27
+     - medium-low
+     - The primitives' comparison with Pelgrom's law sat in a stretch bench, so it could never fail.
+     - The matched pair's measured offset over its Pelgrom estimate is a binding project row, 0.67 to
+       1.5. Offset and mirror error stay stretch rows.
+     - Pending with ``lapwing:primitive:matched_pair`` and ``lapwing:primitive:current_mirror``.

@@ -105,16 +105,15 @@ def test_a_cell_that_reading_destroys_has_no_write_margin(evaluated):
         evaluation.worst(1, "write_margin")
 
 
-# At fs hot the fast pull-ups give the same cell five fixed points under a read, with two small
-# lobes inside the outer ones. The butterfly code takes only one or three crossings, so the read
-# figure is left unmeasured there, as signoff's run of the bench would fail.
-def test_a_read_butterfly_with_five_crossings_is_unmeasured(evaluated):
+# At fs hot the fast pull-ups give the same cell five fixed points under a read: a held state at each
+# end with a 16.3 mV lobe, and loops of 59 mV around the middle point, which hold no data. The read
+# figure is the outer lobes, as the readwrite bench alone gives it.
+def test_a_read_butterfly_with_five_crossings_is_measured_on_its_outer_lobes(evaluated):
     _, _, evaluation = evaluated
     figures = evaluation.values[(1, "fs_hot")]
-    assert isinstance(figures["read_snm"], Unmeasured)
-    assert "cross 5 times" in figures["read_snm"].reason
+    assert figures["read_snm"] == pytest.approx(16.31, abs=0.01)
     assert figures["write_margin"] > 0
-    assert [entry[:3] for entry in evaluation.unmeasured()] == [(1, "tt", "write_margin"), (1, "fs_hot", "read_snm")]
+    assert [entry[:3] for entry in evaluation.unmeasured()] == [(1, "tt", "write_margin")]
 
 
 def copied(evaluated, tmp_path):
@@ -128,6 +127,25 @@ def test_a_missing_output_file_fails_the_evaluation(evaluated, tmp_path):
     (folder / "fs_hot" / "c1_state1.txt").unlink()
     with pytest.raises(EvaluationError, match=r"(?s)^fs_hot: .*c1_state1.txt: missing.*Note: Simulation executed"):
         measure(SKY130, candidates, corners, folder, 0.6)
+
+
+def test_a_missing_write_sweep_fails_with_the_log_of_its_own_deck(evaluated, tmp_path):
+    folder, candidates, corners = copied(evaluated, tmp_path)
+    (folder / "fs_hot" / "write1" / "c1_write_qb.txt").unlink()
+    with pytest.raises(EvaluationError, match=r"(?s)^fs_hot: .*write1/c1_write_qb.txt: missing.*"
+                                              r"write sweeps of lw_bitcell_1 at fs_hot"):
+        measure(SKY130, candidates, corners, folder, 0.6)
+
+
+def test_each_candidate_has_a_write_deck_of_its_own_at_each_corner(evaluated):
+    folder, candidates, _ = evaluated
+    for corner in ("tt", "fs_hot"):
+        decks = sorted(path.relative_to(folder / corner) for path in (folder / corner).glob("write*/write.spice"))
+        assert [str(path) for path in decks] == ["write0/write.spice", "write1/write.spice"]
+        for index in range(2):
+            text = (folder / corner / f"write{index}" / "write.spice").read_text()
+            assert re.findall(r"(?m)^\.subckt (\S+)", text) == [f"lw_bitcell_{index}"]
+        assert "dc vbl" not in (folder / corner / "population.spice").read_text()
 
 
 @pytest.mark.parametrize("garble", [
@@ -148,7 +166,7 @@ def test_a_corner_whose_run_fails_stops_the_evaluation(tmp_path):
         lines = SKY130.model_lines(root, process)
         return lines + [f".include {tmp_path}/missing.spice"] if process == "fs" else lines
     broken = dataclasses.replace(SKY130, model_lines=models)
-    with pytest.raises(EvaluationError, match=r"(?s)^fs_hot: .*missing.spice"):
+    with pytest.raises(EvaluationError, match=r"(?s)^fs_hot(/write0)?: .*missing.spice"):
         evaluate(broken, [chosen(SKY130)], tmp_path / "run", ["tt", "fs_hot"])
 
 

@@ -1,12 +1,16 @@
 """The batched evaluator against the hold and readwrite benches run alone on each candidate's schematic."""
 
+import json
+import os
 import shutil
 import subprocess
+import sys
+from types import SimpleNamespace
 
 import pytest
 
-from conftest import BENCHES, CASES as CASE_FILES, lobes, printed, run_post
-from lapwing import kits, netlist, sim
+from conftest import BENCHES, CASES as CASE_FILES, ROOT, lobes, printed, run_post
+from lapwing import kits, sim
 from lapwing.netlist import schematic
 from lapwing.sizing import chosen
 from lapwing.sizing.evaluate import Unmeasured, evaluate, specification
@@ -128,20 +132,51 @@ def test_batched_figures_agree_with_the_benches_run_alone(compared, figure):
     assert not found, "\n".join(found)
 
 
-# Listed miss: on SG13G2 the shared sweep reads the same trips as the turns in these cases, to
-# 0.05 mV, so the planted sweep is not seen there.
-@pytest.mark.parametrize("name", [
-    "sky130",
-    pytest.param("ihp-sg13g2", marks=pytest.mark.xfail(strict=True, reason="a shared sweep reads the same trips")),
-])
-def test_a_shared_write_sweep_is_caught(comparisons, tmp_path, monkeypatch, name):
+# Each planted case runs the evaluator from a copy of the package with the patch applied, in a
+# process of its own, and prints its read and write figures as JSON.
+EVALUATE_COPY = """
+import json, sys
+from lapwing.sizing.evaluate import Unmeasured, evaluate
+kit, folder, corners, candidates = json.loads(sys.argv[1])
+evaluation = evaluate(kit, [{device: tuple(size) for device, size in candidate.items()} for candidate in candidates],
+                      folder, corners)
+print(json.dumps([[index, corner, {figure: value.reason if isinstance(value, Unmeasured) else value
+                                   for figure, value in figures.items() if figure in ("read_snm", "write_margin")}]
+                  for (index, corner), figures in evaluation.values.items()]))
+"""
+
+
+def evaluated_copy(kit, tmp_path, patch):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "lapwing", copy / "lapwing", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "signoff", copy / "signoff")
+    shutil.copytree(ROOT / "benches", copy / "benches")
+    subprocess.run(["patch", "-s", "-p1", "-i", str(CASE_FILES / patch)], cwd=copy, check=True)
+    argument = json.dumps([kit.name, str(tmp_path / "batched"), CASES[kit.name]["corners"], candidates(kit)])
+    result = subprocess.run([sys.executable, "-c", EVALUATE_COPY, argument], cwd=copy, capture_output=True, text=True,
+                            env=dict(os.environ, PYTHONPATH=str(copy)))
+    assert result.returncode == 0, result.stderr
+    values = {(index, corner): {figure: Unmeasured(value) if isinstance(value, str) else value
+                                for figure, value in figures.items()}
+              for index, corner, figures in json.loads(result.stdout)}
+    return SimpleNamespace(candidates=candidates(kit), values=values)
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_a_shared_write_sweep_is_caught(comparisons, tmp_path, name):
     kit, _, figures, _ = comparisons(name)
-    templates = tmp_path / "lapwing" / "netlist" / "templates"
-    shutil.copytree(netlist.TEMPLATES, templates)
-    subprocess.run(["patch", "-s", "-p1", "-i", str(CASE_FILES / "shared_write_sweep.patch")], cwd=tmp_path, check=True)
-    monkeypatch.setattr(netlist, "TEMPLATES", templates)
-    evaluation = evaluate(kit, candidates(kit), tmp_path / "batched", CASES[kit.name]["corners"])
+    evaluation = evaluated_copy(kit, tmp_path, "shared_write_sweep.patch")
     assert misses(kit, evaluation, figures, "write_margin")
+    assert not misses(kit, evaluation, figures, "read_snm")
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_a_false_start_in_the_write_deck_is_refused(comparisons, tmp_path, name):
+    kit, _, figures, _ = comparisons(name)
+    evaluation = evaluated_copy(kit, tmp_path, "write_false_start.patch")
+    refused = [figures_of["write_margin"] for figures_of in evaluation.values.values()]
+    assert refused and all(isinstance(value, Unmeasured) and "flipped at the sweep's first point" in value.reason
+                           for value in refused)
     assert not misses(kit, evaluation, figures, "read_snm")
 
 

@@ -1,10 +1,10 @@
 """Static figures of a population of bitcell sizings at the kit's corners.
 
 Every candidate is rendered from the lw_bitcell template under a name of its own, and all of them
-share one deck per corner, so each ngspice process loads the models once. The butterfly sweeps of
-the whole population come from one forcing source on each storage node, while each candidate's
-write sweeps run in turn with every other word line low. The figures are measured by the same code
-as the signed-off benches, and each figure's worst corner is picked by lapwing.measure.corners.
+share one deck per corner for the butterflies and the standby current, since a forced node leaves
+every other node one solution. The write sweeps cannot be shared, so each candidate gets a small
+write deck of its own at each corner, run by the same runner. The figures are measured by the same
+code as the signed-off benches, and each figure's worst corner is picked by lapwing.measure.corners.
 """
 
 import re
@@ -26,6 +26,7 @@ from lapwing.netlist import environment, schematic
 ROOT = Path(__file__).resolve().parent.parent.parent
 HOLD_BENCH = ROOT / "benches" / "hold.spice"
 DECK = "population.spice"
+WRITE_DECK = "write.spice"
 
 DEVICES = ("pd", "pu", "pg")
 SKEWED = ("pd_right", "pu_right", "pg_right")
@@ -144,14 +145,32 @@ def number(value):
     return f"{value:.6g}"
 
 
+def cell_name(index):
+    return f"lw_bitcell_{index}"
+
+
 def deck(kit, candidates, corner, retention):
+    """The butterflies and standby currents of every candidate at one corner."""
     options, step = bench_settings()
-    nominal = corner["vdd"]
-    cells = [schematic(kit.name, "lw_bitcell", candidate, f"lw_bitcell_{index}").rstrip("\n")
+    cells = [schematic(kit.name, "lw_bitcell", candidate, cell_name(index)).rstrip("\n")
              for index, candidate in enumerate(candidates)]
     return environment().get_template("population.spice.j2").render(
         count=len(candidates), corner=corner, header=sim.header(kit, corner), options=options, cells=cells,
-        nominal=number(nominal), retention=number(retention), floor=number(FLOOR * nominal), step=step)
+        nominal=number(corner["vdd"]), retention=number(retention), step=step)
+
+
+def write_deck(kit, index, candidate, corner):
+    """Both write sweeps of one candidate at one corner, as the readwrite bench runs them."""
+    options, step = bench_settings()
+    nominal = corner["vdd"]
+    return environment().get_template("write.spice.j2").render(
+        index=index, corner=corner, header=sim.header(kit, corner), options=options,
+        cell=schematic(kit.name, "lw_bitcell", candidate, cell_name(index)).rstrip("\n"),
+        nominal=number(nominal), floor=number(FLOOR * nominal), step=step)
+
+
+def write_folder(corner_folder, index):
+    return Path(corner_folder) / f"write{index}"
 
 
 @dataclass(frozen=True)
@@ -180,13 +199,26 @@ class Evaluation:
                 for figure, value in figures.items() if isinstance(value, Unmeasured)]
 
 
+def failed_read(run_folder, error):
+    """A file that could not be read, with the end of the log of the run that wrote it."""
+    log = run_folder / "run.log"
+    text = log.read_text(errors="replace") if log.is_file() else f"(no {log})"
+    return EvaluationError(f"{error}\n{sim.tail(text)}")
+
+
 def candidate_figures(folder, index, nominal, retention):
     """One candidate's figures at one corner. A file that is missing or cannot be read fails the
     whole evaluation; a figure that the candidate's own curves do not give is recorded as unmeasured."""
     prefix = f"c{index}"
-    curves = {name: butterfly_curves(folder, f"{prefix}_{name}") for name in ("hold", "read", "retention")}
-    sweeps = write_sweeps(folder, prefix)
-    states = [held_state(folder / f"{prefix}_state{state}.txt") for state in (0, 1)]
+    try:
+        curves = {name: butterfly_curves(folder, f"{prefix}_{name}") for name in ("hold", "read", "retention")}
+        states = [held_state(folder / f"{prefix}_state{state}.txt") for state in (0, 1)]
+    except MeasureError as error:
+        raise failed_read(folder, error) from None
+    try:
+        sweeps = write_sweeps(write_folder(folder, index), prefix)
+    except MeasureError as error:
+        raise failed_read(write_folder(folder, index), error) from None
 
     figures = {}
     for name, compute in (
@@ -207,19 +239,18 @@ def measure(kit, candidates, corners, folder, retention):
     values = {}
     for corner in corners:
         corner_folder = Path(folder) / corner["name"]
-        try:
-            for index in range(len(candidates)):
+        for index in range(len(candidates)):
+            try:
                 values[(index, corner["name"])] = candidate_figures(corner_folder, index, corner["vdd"], retention)
-        except MeasureError as error:
-            log = corner_folder / "run.log"
-            text = log.read_text(errors="replace") if log.is_file() else "(no run.log)"
-            raise EvaluationError(f"{corner['name']}: {error}\n{sim.tail(text)}") from None
+            except EvaluationError as error:
+                raise EvaluationError(f"{corner['name']}: {error}") from None
     return values
 
 
 def evaluate(kit, candidates, folder, corners=None, workers=None):
     """Every figure of every candidate at the given corners (default: all of the kit's), with one
-    ngspice process per corner in folder/CORNER."""
+    population deck per corner in folder/CORNER and one write deck per candidate and corner in
+    folder/CORNER/writeINDEX."""
     if isinstance(kit, str):
         kit = kits.get(kit)
     candidates = tuple(candidates)
@@ -231,12 +262,16 @@ def evaluate(kit, candidates, folder, corners=None, workers=None):
     chosen_corners = select_corners(kit, spec, None if corners is None else list(corners))
     senses = {name: spec.sense(figure) for name, figure in FIGURES.items()}
 
-    runs = []
+    # The population decks are the longest runs, so they start first
+    runs, write_runs = [], []
     for corner in chosen_corners:
         corner_folder = Path(folder) / corner["name"]
         if corner_folder.exists():
             shutil.rmtree(corner_folder)
         runs.append(sim.Run(corner["name"], corner_folder, DECK, deck(kit, candidates, corner, spec.retention)))
+        write_runs += [sim.Run(f"{corner['name']}/write{index}", write_folder(corner_folder, index), WRITE_DECK,
+                               write_deck(kit, index, candidate, corner)) for index, candidate in enumerate(candidates)]
+    runs += write_runs
     try:
         sim.run_all(kit, runs, workers)
     except sim.SimulationError as error:

@@ -49,25 +49,10 @@ dc vq 0 {{ nominal }} {{ step }}
 {{ each("wrdata c#_read_q_forced.txt v(q#) v(qb#)") -}}
 {{ each("alter rq# 1e15") -}}
 {{ each("alter vwl# 0") }}
-* Each candidate's write sweep runs alone with every other word line low. In one shared sweep the
-* gmin stepping after one candidate's flip knocks the others off their held 1.
-{% for index in range(count) %}
-alter vwl{{ index }} {{ nominal }}
-dc vbl{{ index }} {{ nominal }} {{ floor }} -{{ step }}
-wrdata c{{ index }}_write_q.txt v(q{{ index }}) v(qb{{ index }})
-alter vwl{{ index }} 0
-{% endfor %}
-alterparam state=0
-reset
-{% for index in range(count) %}
-alter vwl{{ index }} {{ nominal }}
-dc vblb{{ index }} {{ nominal }} {{ floor }} -{{ step }}
-wrdata c{{ index }}_write_qb.txt v(q{{ index }}) v(qb{{ index }})
-alter vwl{{ index }} 0
-{% endfor %}
 
 * standby current at {{ retention }} V in each stored state
 alterparam vsup={{ retention }}
+alterparam state=0
 reset
 op
 {{ each("wrdata c#_state0.txt v(q#) v(qb#) i(vvdd#) i(vbl#) i(vblb#)") -}}
