@@ -124,7 +124,7 @@ def copied(evaluated, tmp_path):
 
 def test_a_missing_output_file_fails_the_evaluation(evaluated, tmp_path):
     folder, candidates, corners = copied(evaluated, tmp_path)
-    (folder / "fs_hot" / "c1_state1.txt").unlink()
+    (folder / "fs_hot" / "group0" / "c1_state1.txt").unlink()
     with pytest.raises(EvaluationError, match=r"(?s)^fs_hot: .*c1_state1.txt: missing.*Note: Simulation executed"):
         measure(SKY130, candidates, corners, folder, 0.6)
 
@@ -145,7 +145,17 @@ def test_each_candidate_has_a_write_deck_of_its_own_at_each_corner(evaluated):
         for index in range(2):
             text = (folder / corner / f"write{index}" / "write.spice").read_text()
             assert re.findall(r"(?m)^\.subckt (\S+)", text) == [f"lw_bitcell_{index}"]
-        assert "dc vbl" not in (folder / corner / "population.spice").read_text()
+        assert "dc vbl" not in (folder / corner / "group0" / "population.spice").read_text()
+
+
+def test_candidates_share_population_decks_in_groups_numbered_from_the_first(tmp_path, monkeypatch, no_simulation):
+    monkeypatch.setattr(evaluator, "GROUP", 2)
+    candidates = [chosen(SKY130)] * 5
+    text = evaluator.deck(SKY130, candidates[4:], specification(SKY130).corners[0], 0.6, 4)
+    assert re.findall(r"(?m)^\.subckt (\S+)", text) == ["lw_bitcell_4"]
+    assert "wrdata c4_state1.txt v(q4) v(qb4)" in text
+    assert [evaluator.group_folder(tmp_path, index).name for index in range(5)] == [
+        "group0", "group0", "group1", "group1", "group2"]
 
 
 @pytest.mark.parametrize("garble", [
@@ -155,7 +165,7 @@ def test_each_candidate_has_a_write_deck_of_its_own_at_each_corner(evaluated):
 ])
 def test_a_garbled_output_file_fails_the_evaluation(evaluated, tmp_path, garble):
     folder, candidates, corners = copied(evaluated, tmp_path)
-    path = folder / "tt" / "c0_hold_q_forced.txt"
+    path = folder / "tt" / "group0" / "c0_hold_q_forced.txt"
     path.write_text(garble(path.read_text()))
     with pytest.raises(EvaluationError, match=r"^tt: .*c0_hold_q_forced.txt"):
         measure(SKY130, candidates, corners, folder, 0.6)
@@ -166,7 +176,7 @@ def test_a_corner_whose_run_fails_stops_the_evaluation(tmp_path):
         lines = SKY130.model_lines(root, process)
         return lines + [f".include {tmp_path}/missing.spice"] if process == "fs" else lines
     broken = dataclasses.replace(SKY130, model_lines=models)
-    with pytest.raises(EvaluationError, match=r"(?s)^fs_hot(/write0)?: .*missing.spice"):
+    with pytest.raises(EvaluationError, match=r"(?s)^fs_hot/(group|write)0: .*missing.spice"):
         evaluate(broken, [chosen(SKY130)], tmp_path / "run", ["tt", "fs_hot"])
 
 

@@ -1,9 +1,9 @@
 """Static figures of a population of bitcell sizings at the kit's corners.
 
-Every candidate is rendered from the lw_bitcell template under a name of its own, and all of them
-share one deck per corner for the butterflies and the standby current, since a forced node leaves
-every other node one solution. The write sweeps cannot be shared, so each candidate gets a small
-write deck of its own at each corner, run by the same runner. The figures are measured by the same
+Every candidate is rendered from the lw_bitcell template under a name of its own, and a group of
+them shares one deck per corner for the butterflies and the standby current, since a forced node
+leaves every other node one solution. The write sweeps cannot be shared, so each candidate gets a
+small write deck of its own at each corner, run by the same runner. The figures are measured by the same
 code as the signed-off benches, and each figure's worst corner is picked by lapwing.measure.corners.
 """
 
@@ -26,6 +26,11 @@ from lapwing.netlist import environment, schematic
 ROOT = Path(__file__).resolve().parent.parent.parent
 HOLD_BENCH = ROOT / "benches" / "hold.spice"
 DECK = "population.spice"
+
+# Candidates in one population deck. Each point of a shared sweep iterates until its slowest cell
+# converges, so larger groups cost more per candidate: at SKY130 tt a candidate took 0.29 s of core
+# time in groups of 4, 0.35 s in groups of 8 and 1.29 s in one group of 64.
+GROUP = 4
 WRITE_DECK = "write.spice"
 
 DEVICES = ("pd", "pu", "pg")
@@ -149,13 +154,14 @@ def cell_name(index):
     return f"lw_bitcell_{index}"
 
 
-def deck(kit, candidates, corner, retention):
-    """The butterflies and standby currents of every candidate at one corner."""
+def deck(kit, candidates, corner, retention, first=0):
+    """The butterflies and standby currents of a group of candidates at one corner, numbered from first."""
     options, step = bench_settings()
+    indices = range(first, first + len(candidates))
     cells = [schematic(kit.name, "lw_bitcell", candidate, cell_name(index)).rstrip("\n")
-             for index, candidate in enumerate(candidates)]
+             for index, candidate in zip(indices, candidates)]
     return environment().get_template("population.spice.j2").render(
-        count=len(candidates), corner=corner, header=sim.header(kit, corner), options=options, cells=cells,
+        indices=indices, corner=corner, header=sim.header(kit, corner), options=options, cells=cells,
         nominal=number(corner["vdd"]), retention=number(retention), step=step)
 
 
@@ -167,6 +173,10 @@ def write_deck(kit, index, candidate, corner):
         index=index, corner=corner, header=sim.header(kit, corner), options=options,
         cell=schematic(kit.name, "lw_bitcell", candidate, cell_name(index)).rstrip("\n"),
         nominal=number(nominal), floor=number(FLOOR * nominal), step=step)
+
+
+def group_folder(corner_folder, index):
+    return Path(corner_folder) / f"group{index // GROUP}"
 
 
 def write_folder(corner_folder, index):
@@ -210,11 +220,12 @@ def candidate_figures(folder, index, nominal, retention):
     """One candidate's figures at one corner. A file that is missing or cannot be read fails the
     whole evaluation; a figure that the candidate's own curves do not give is recorded as unmeasured."""
     prefix = f"c{index}"
+    group = group_folder(folder, index)
     try:
-        curves = {name: butterfly_curves(folder, f"{prefix}_{name}") for name in ("hold", "read", "retention")}
-        states = [held_state(folder / f"{prefix}_state{state}.txt") for state in (0, 1)]
+        curves = {name: butterfly_curves(group, f"{prefix}_{name}") for name in ("hold", "read", "retention")}
+        states = [held_state(group / f"{prefix}_state{state}.txt") for state in (0, 1)]
     except MeasureError as error:
-        raise failed_read(folder, error) from None
+        raise failed_read(group, error) from None
     try:
         sweeps = write_sweeps(write_folder(folder, index), prefix)
     except MeasureError as error:
@@ -249,8 +260,8 @@ def measure(kit, candidates, corners, folder, retention):
 
 def evaluate(kit, candidates, folder, corners=None, workers=None):
     """Every figure of every candidate at the given corners (default: all of the kit's), with one
-    population deck per corner in folder/CORNER and one write deck per candidate and corner in
-    folder/CORNER/writeINDEX."""
+    population deck per group of candidates and corner in folder/CORNER/groupNUMBER and one write deck
+    per candidate and corner in folder/CORNER/writeINDEX."""
     if isinstance(kit, str):
         kit = kits.get(kit)
     candidates = tuple(candidates)
@@ -268,7 +279,9 @@ def evaluate(kit, candidates, folder, corners=None, workers=None):
         corner_folder = Path(folder) / corner["name"]
         if corner_folder.exists():
             shutil.rmtree(corner_folder)
-        runs.append(sim.Run(corner["name"], corner_folder, DECK, deck(kit, candidates, corner, spec.retention)))
+        for first in range(0, len(candidates), GROUP):
+            runs.append(sim.Run(f"{corner['name']}/group{first // GROUP}", group_folder(corner_folder, first), DECK,
+                                deck(kit, candidates[first:first + GROUP], corner, spec.retention, first)))
         write_runs += [sim.Run(f"{corner['name']}/write{index}", write_folder(corner_folder, index), WRITE_DECK,
                                write_deck(kit, index, candidate, corner)) for index, candidate in enumerate(candidates)]
     runs += write_runs

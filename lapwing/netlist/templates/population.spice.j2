@@ -1,4 +1,4 @@
-* {{ count }} lw_bitcell sizings at {{ corner.name }}, generated from population.spice.j2 by lapwing.sizing.evaluate
+* {{ indices | length }} lw_bitcell sizings at {{ corner.name }}, generated from population.spice.j2 by lapwing.sizing.evaluate
 {{ header }}
 {{ options }}
 .param vsup={{ nominal }} state=1
@@ -11,7 +11,7 @@
 Vq qforce 0 0
 Vqb qbforce 0 0
 
-{% for index in range(count) %}
+{% for index in indices %}
 * candidate {{ index }}
 Vvdd{{ index }} vdd{{ index }} 0 {vsup}
 Vbl{{ index }} bl{{ index }} 0 {vsup}
@@ -24,7 +24,7 @@ X{{ index }} bl{{ index }} blb{{ index }} wl{{ index }} q{{ index }} qb{{ index 
 
 {% endfor %}
 {% macro each(command) %}
-{% for index in range(count) %}
+{% for index in indices %}
 {{ command | replace("#", index | string) }}
 {% endfor %}
 {% endmacro %}
