@@ -3,9 +3,9 @@ Sizing evaluator
 
 The sizing study needs every static figure of many bitcell sizings at all eleven corners of a kit.
 ``lapwing.sizing.evaluate`` gives them for a whole population at once. It renders every candidate
-from the ``lw_bitcell`` template under a name of its own, puts all of them in one deck per corner,
-and runs the decks with one ngspice process per corner, as many at once as the process may use
-cores. The figures come from the same ``lapwing.measure`` code that the signed-off ``hold`` and
+from the ``lw_bitcell`` template under a name of its own, puts groups of them in shared decks for
+the butterflies and standby currents, gives each candidate a small write deck at each corner, and
+runs all the decks with one ngspice process each, as many at once as the process may use cores. The figures come from the same ``lapwing.measure`` code that the signed-off ``hold`` and
 ``readwrite`` benches use, and the worst corner of each figure from ``lapwing.measure.corners``.
 
 .. code-block:: python
@@ -61,11 +61,16 @@ the one that the specification's retention rows name.
 The deck
 --------
 
+Candidates share a population deck in groups of four. Each point of a shared sweep iterates until
+its slowest cell has converged, so a larger group costs more per candidate. At SKY130 tt a candidate
+took 0.29 s of ngspice core time in groups of 4, 0.35 s in groups of 8 and 1.29 s in one group of
+64, in a probe run at commit 7fd964f on the benchmark's candidates.
+
 Every candidate has its own supply, bitline and word-line sources, so that its currents can be read
-apart. The storage nodes of all candidates hang on one forcing source for Q and one for QB, each
+apart. The storage nodes of a group's candidates hang on one forcing source for Q and one for QB, each
 through its own 1 mOhm resistor while a butterfly sweep runs and 1e15 Ohm otherwise. A forced node
 leaves each read node a single solution, so one ``dc`` sweep of the shared source gives the
-butterflies of the whole population. The leakage figure comes from one operating point for each
+butterflies of the whole group. The leakage figure comes from one operating point for each
 stored state, with a ``.nodeset`` on every candidate, and every candidate must hold levels at least
 0.9 VDD apart, as in the hold bench. This population deck takes the hold bench's solver options,
 including its lowered gmin, and its sweep step, from ``benches/hold.spice`` itself.
@@ -73,10 +78,10 @@ including its lowered gmin, and its sweep step, from ``benches/hold.spice`` itse
 The write trip cannot be shared. When one candidate flips, the solver's fallback after the failed
 point knocks the other candidates off their held 1, and their trips then read too high or the cell
 appears to flip back. So each candidate gets a write deck of its own at each corner
-(``CORNER/writeINDEX/write.spice``), which sweeps BL and then BLB from VDD down to -VDD/2 on the
+(``CORNER/writeINDEX/write.spice``, beside the population decks in ``CORNER/groupNUMBER``), which sweeps BL and then BLB from VDD down to -VDD/2 on the
 readwrite bench's grid, from the same node set, with the same options. The runner starts the
 population decks first and fills the cores with the write decks. A generation of 32 candidates at
-eleven corners is thus 11 population decks and 352 write decks, and its cost grows linearly with
+eleven corners is thus 88 population decks and 352 write decks, and its cost grows linearly with
 the population, at one extra model load per candidate and corner. ``doc/performance.rst`` gives the
 times.
 
