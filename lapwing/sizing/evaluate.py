@@ -3,8 +3,9 @@
 Every candidate is rendered from the lw_bitcell template under a name of its own, and a group of
 them shares one deck per corner for the butterflies and the standby current, since a forced node
 leaves every other node one solution. The write sweeps cannot be shared, so each candidate gets a
-small write deck of its own at each corner, run by the same runner. The figures are measured by the same
-code as the signed-off benches, and each figure's worst corner is picked by lapwing.measure.corners.
+small write deck of its own at each corner, run by the same runner. The figures are measured by the
+same code as the signed-off benches, and each figure's worst corner is picked by
+lapwing.measure.corners.
 """
 
 import re
