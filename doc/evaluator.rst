@@ -175,8 +175,8 @@ The five are the chosen point, PD at twice the kit minimum with PG equal to PD, 
 right-hand pull-down, and two cells that differ only in PG width and trip within 50 mV of each other
 at the write-worst corner. The same file runs two planted cases, each from a copy of the package
 with a patch applied. One shares a single bitline sweep among all candidates of a corner, and the
-comparison catches it on both kits, where several trips read up to 25 mV high or show the cell
-flipping back. The other starts each write deck from a false state, the one it is to write, and the
+comparison catches it on both kits. In a run of the test at commit 7fd964f several trips read up
+to 25 mV high on SG13G2 and showed the cell flipping back on SKY130. The other starts each write deck from a false state, the one it is to write, and the
 evaluator must refuse every write figure of it. ``tests/test_evaluate.py`` covers the refusals, the
 failed runs and the layout of the run folders. ``doc/performance.rst`` gives the evaluator's time
 against one run per candidate.

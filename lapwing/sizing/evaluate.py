@@ -30,7 +30,7 @@ DECK = "population.spice"
 
 # Candidates in one population deck. Each point of a shared sweep iterates until its slowest cell
 # converges, so larger groups cost more per candidate: at SKY130 tt a candidate took 0.29 s of core
-# time in groups of 4, 0.35 s in groups of 8 and 1.29 s in one group of 64.
+# time in groups of 4, 0.35 s in groups of 8 and 1.29 s in one group of 64, in a probe at 7fd964f.
 GROUP = 4
 WRITE_DECK = "write.spice"
 
