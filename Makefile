@@ -8,14 +8,14 @@ KITS := sky130 ihp-sg13g2
 CONFIGURATIONS := signoff/lapwing_sky130.toml signoff/lapwing_ihp.toml
 SOURCES := $(shell find lapwing -name '*.py' -o -name '*.j2')
 
-.PHONY: all venv layouts test rules signoff report bench-sizing clean
+.PHONY: all venv layouts test rules signoff report bench-sizing sizing sizing-short report-sizing clean
 
 all: layouts
 
 # virtual environment
 venv: $(VENV)/.installed
 
-$(VENV)/.installed: pyproject.toml
+$(VENV)/.installed: pyproject.toml requirements.txt
 	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test,report]'
 	touch $@
@@ -52,6 +52,28 @@ signoff: layouts
 report: | $(VENV)/.installed
 	$(PYTHON) -m lapwing.views.stability sky130 build/signoff/lapwing_sky130 doc
 	$(PYTHON) -m lapwing.views.stability ihp-sg13g2 build/signoff/lapwing_ihp doc
+
+# sizing study, regenerating lapwing/sizing/points_*.py; make -j2 sizing runs both kits at once
+STUDY := --seed 1 --population 40 --generations 20
+SHORT_STUDY := --seed 1 --population 8 --generations 2
+
+sizing: $(foreach kit,$(KITS),sizing-$(kit))
+
+sizing-%: | $(VENV)/.installed
+	$(PYTHON) -m lapwing.sizing study $* $(STUDY) --folder build/sizing/$*
+
+# the short form twice into build/sizing-short, failing unless both runs write the same modules
+sizing-short: | $(VENV)/.installed
+	rm -rf build/sizing-short
+	for run in first second; do for kit in $(KITS); do \
+	    $(PYTHON) -m lapwing.sizing study $$kit $(SHORT_STUDY) --folder build/sizing-short/$$kit \
+	        --output build/sizing-short/$$run/$$kit.py || exit 1; \
+	done; done
+	diff -r build/sizing-short/first build/sizing-short/second
+
+# sizing report from both sizing modules and the last signoff runs
+report-sizing: | $(VENV)/.installed
+	$(PYTHON) -m lapwing.views.sizing build/signoff doc
 
 # batched sizing evaluator against one run per candidate, corner and bench; not run by CI
 bench-sizing: | $(VENV)/.installed
