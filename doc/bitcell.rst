@@ -92,9 +92,10 @@ VSS        met1 rail on the bottom edge      Metal2 rail on the bottom edge     
 Sizes
 -----
 
-The sizes come from ``lapwing/sizing/points_sky130.py`` and ``lapwing/sizing/points_ihp.py``. Until
-the optimiser writes those modules they are the starting points of the plan's schematic probes
-(W/L in um):
+The sizes come from ``lapwing/sizing/points_sky130.py`` and ``lapwing/sizing/points_ihp.py``, which
+the NSGA-II sizing study writes (``doc/sizing.rst``). On both kits it chose the plan's starting point,
+its first candidate, because nothing smaller lies in its ranges and that cell clears every limit by
+20% (W/L in um):
 
 =======  ===========  ===========
 Device   SKY130       SG13G2
@@ -104,7 +105,10 @@ PU       0.42/0.15    0.15/0.13
 PG       0.42/0.15    0.15/0.13
 =======  ===========  ===========
 
-PD is twice the kit's smallest width, so a halved PD is still a legal device.
+PD is twice the kit's smallest width, so a halved PD is still a legal device. Halved, it leaves the
+extracted cell a read SNM of 189.61 mV at sf hot on SKY130 and 141.282 mV at fs hot on SG13G2, above
+the limits of 100 and 80 mV, in the halved-PD fault runs of ``signoff run`` at commit a294fe5. The
+fault is therefore not caught, as the sizing study foretold, and it stays in ``signoff/pending``.
 
 The SG13G2 devices
 ------------------

@@ -52,9 +52,10 @@ hold against the plan as written.
        crashes ngspice, which is no catch.
      - PD at least twice the kit minimum, so the fault simulates. The fault stays, as a listed miss
        where it is not caught, and the optimiser reports the halved-PD read SNM of every point.
-     - ``test_pull_down_is_at_least_twice_the_smallest_width`` in ``tests/test_bitcell.py``. The
-       fault and the sizing report are pending (``lapwing:fault:halved_pd``,
-       ``lapwing:study:sizing``).
+     - ``test_pull_down_is_at_least_twice_the_smallest_width`` in ``tests/test_bitcell.py``, the
+       ``halved_pd`` fault of both configurations and the halved-PD column of ``doc/sizing.rst``.
+       The fault simulates and is not caught on either kit (189.61 and 141.282 mV on the extracted
+       cells), so it is a listed miss in ``signoff/pending`` with those figures.
    * - 5
      - high
      - The 0.6 V crossings left out the skew corners, where a minimum cell holds 58 mV at fs hot.
@@ -158,7 +159,9 @@ hold against the plan as written.
        could tie on area.
      - Area is the drawn bounding box with the pitch beside it, and ties go to the lower leakage,
        then to the sizes in order.
-     - Pending with ``lapwing:study:sizing``.
+     - ``tests/test_choose.py``, with two members unequal in area and two equal in area and unequal
+       in leakage, each in both orders. The study's area is ``bounding_box_um2`` of the drawn cell,
+       which equals the ``cell_area`` figure of ``signoff run`` at the chosen point on both kits.
    * - 19
      - medium-low
      - The NAND output latch has no state before its column's first read, so the Verilog comparison

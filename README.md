@@ -5,7 +5,8 @@ it, on SKY130 (nfet_01v8 and pfet_01v8 at 1.8 V) and IHP SG13G2 (sg13_lv_nmos an
 source draws, netlists and simulates every block on both kits. So far the library holds the 6T bitcell
 `lw_bitcell` on both kits with its schematic, the `hold` and `readwrite` benches, the static stability reports,
 the SKY130 device drawer, the adapter for the SG13G2 PCells, our own checks of two SG13G2 layout rules, and
-the evaluator that simulates a population of bitcell sizings at every corner for the sizing study.
+the NSGA-II sizing study that chose the cell's device sizes on each kit, with the evaluator that simulates
+a population of sizings at every corner.
 Everything else in the plan is listed as open in `signoff/pending`.
 
 ## The bitcell
@@ -25,14 +26,29 @@ and `doc/stability_ihp.rst` give every static figure at every corner.
 | VDD | met1 rail on the top edge | Metal2 rail on the top edge | supply and n-well tie |
 | VSS | met1 rail on the bottom edge | Metal2 rail on the bottom edge | ground and substrate tie |
 
-Device sizes come from `lapwing/sizing/points_sky130.py` and `lapwing/sizing/points_ihp.py`, hand-set until
-the optimiser writes them (W/L in um).
+Device sizes come from `lapwing/sizing/points_sky130.py` and `lapwing/sizing/points_ihp.py`, which the sizing
+study generates (W/L in um).
 
 | device | SKY130 | SG13G2 |
 |---|---|---|
 | PD | 0.84/0.15 | 0.30/0.13 |
 | PU | 0.42/0.15 | 0.15/0.13 |
 | PG | 0.42/0.15 | 0.15/0.13 |
+
+On both kits the study chose its first candidate, the plan's starting point, because no smaller cell exists
+in its ranges and that one clears every limit by 20%. `doc/sizing.rst` gives both Pareto sets.
+
+## Sizing
+
+`make sizing` runs the sizing study on both kits and writes the two modules again (`make -j2 sizing` runs the
+kits at once; the run that wrote the committed modules took 39 minutes on 7 cores). Optuna's NSGA-II sampler, with a fixed seed and a population
+and generation count, sizes PD, PU and PG on the kit's grid. It trades standby leakage at 0.6 V and the drawn
+cell area against the worst-corner hold SNM, read SNM and write margin, with every static row of the
+specification as a constraint. Each module lists the Pareto set, with the read SNM of every point with PD
+halved, and the chosen point, the smallest cell whose worst-corner figures clear their limits by 20%.
+`make sizing-short` runs a short form of the study (8 candidates, 2 generations) twice under `build/` and fails
+unless both runs write the same modules, and CI runs it. `make report-sizing` writes `doc/sizing.rst` from the
+two modules and the last signoff runs.
 
 ## Getting started
 
@@ -44,8 +60,9 @@ make test
 ```
 
 `make` creates the virtual environment `.venv`, installs the package and its Python requirements into it
-(KLayout's Python module, Jinja2, NumPy, SciPy, Matplotlib and pytest, from `pyproject.toml`), and draws every
-layout and renders every schematic, as `build/gds/<kit>/<cell>.gds` and `build/spice/<kit>/<cell>.spice`.
+(KLayout's Python module, Jinja2, NumPy, SciPy and Optuna from `requirements.txt`, Matplotlib and pytest
+from `pyproject.toml`), and draws every layout and renders every schematic, as `build/gds/<kit>/<cell>.gds`
+and `build/spice/<kit>/<cell>.spice`.
 `make test` runs the tests and `make rules` our own SG13G2 rule checks on every SG13G2 layout
 (`doc/rules.rst`). `make signoff` then runs `signoff run` on both configurations, `make report` writes the
 stability reports from those runs, and `.ci/run` does all of this but the reports as CI does, with the Debian
@@ -73,8 +90,8 @@ fault of the plan that is not built yet, so no release is cut while it holds a r
 | `lapwing/netlist/` | Jinja2 templates of the schematics and their renderer |
 | `lapwing/measure/` | butterfly SNM, write trip and standby leakage from the benches' exported data, and the worst-corner picker |
 | `lapwing/sim/` | batch ngspice runs, one process per deck, each in its own run folder |
-| `lapwing/sizing/` | device sizes of each kit, and the evaluator of a population of sizings |
-| `lapwing/views/` | the stability report's generator |
+| `lapwing/sizing/` | the generated sizing modules of each kit, the sizing study, its chosen-point rule, and the evaluator of a population of sizings |
+| `lapwing/views/` | the generators of the stability and sizing reports |
 | `benches/` | the ngspice decks that signoff runs, with their post scripts |
 | `benchmarks/` | timing of the sizing evaluator, run by `make bench-sizing` |
 | `rules/` | our own KLayout checks of the SG13G2 rules LU.b and wide-metal spacing |
