@@ -107,8 +107,9 @@ hold against the plan as written.
      - Probe table corrected, leakage against devices simulated alone, tau against vectors worked
        out on paper, energies against closed forms.
      - ``test_off_currents_alone_against_the_supply_current`` and the Seevinck tests in
-       ``tests/test_hold_second_sources.py``. The DNM and sizing checks are pending with
-       ``lapwing:bench:dnm`` and ``lapwing:study:sizing``.
+       ``tests/test_hold_second_sources.py``. The optimiser takes its area from the drawn cell, and
+       ``doc/sizing.rst`` sets it beside signoff's ``cell_area`` at the chosen point, equal on both
+       kits. The DNM checks are pending with ``lapwing:bench:dnm``.
    * - 13
      - low
      - A column that reads the same level twice gives no DOUT edge, so the access time measure
