@@ -39,8 +39,8 @@ runs from its first line to the next step's, except the test time, which is pyte
 The whole run took 461 s at commit 1fc782f, against 178 s at commit 5c0ec4c, most of the
 difference in the short sizing study. The two configurations share the two cores, so each takes
 longer than alone. In this run the SG13G2 DRC took 17 s against 8 s for SKY130's, and each kit's
-``halved_pd`` fault, which runs the readwrite bench at 11 corners on the patched cell, took 12 to
-16 s. Counting the pattern, sense and DNM benches with their slow-corner rows and the DNM variants,
+three faults took 16 s on SKY130 and 12 s on SG13G2 together, ``halved_pd`` among them with the
+readwrite bench at 11 corners on the patched cell. Counting the pattern, sense and DNM benches with their slow-corner rows and the DNM variants,
 the plan estimates 46 to 56 minutes, over the 45 we keep to, so the cut is chosen from measured
 times before the tile is built. The full sizing study is not part of CI, since the run that wrote
 the committed modules took 39 minutes on 7 cores.
