@@ -55,7 +55,8 @@ hold against the plan as written.
      - ``test_pull_down_is_at_least_twice_the_smallest_width`` in ``tests/test_bitcell.py``, the
        ``halved_pd`` fault of both configurations and the halved-PD column of ``doc/sizing.rst``.
        The fault simulates and is not caught on either kit (189.61 and 141.282 mV on the extracted
-       cells), so it is a listed miss in ``signoff/pending`` with those figures.
+       cells in ``signoff run`` at commit a294fe5), so it is a listed miss in ``signoff/pending`` with
+       those figures.
    * - 5
      - high
      - The 0.6 V crossings left out the skew corners, where a minimum cell holds 58 mV at fs hot.
