@@ -21,3 +21,8 @@ def schematic(kit_name, cell, sizes=None, name=None):
     kit = kits.get(kit_name)
     template = environment().get_template(f"{cell}.spice.j2")
     return template.render(kit=kit, device=kit.device, size=sizes or sizing.chosen(kit), name=name or cell)
+
+
+def render(template, **values):
+    """A bench deck or other text from one of the templates."""
+    return environment().get_template(template).render(**values)
