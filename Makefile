@@ -48,10 +48,11 @@ signoff: layouts
 	    PATH="$(abspath $(VENV))/bin:$$PATH" signoff run $$configuration || status=1; \
 	done; exit $$status
 
-# static stability report of the last signoff run
+# static stability and DNM reports of the last signoff runs
 report: | $(VENV)/.installed
 	$(PYTHON) -m lapwing.views.stability sky130 build/signoff/lapwing_sky130 doc
 	$(PYTHON) -m lapwing.views.stability ihp-sg13g2 build/signoff/lapwing_ihp doc
+	$(PYTHON) -m lapwing.views.dnm build/signoff doc
 
 # sizing study, regenerating lapwing/sizing/points_*.py; make -j2 sizing runs both kits at once
 STUDY := --seed 1 --population 40 --generations 20
