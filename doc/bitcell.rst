@@ -194,6 +194,29 @@ At SG13G2 tt the same sizes gave 131.211 mV read and 542.997 mV write, both met.
 Hold and read are separate benches because at 0.6 V some mismatch samples cannot be written at
 all, and a write measure that fails would void the retention rows too.
 
+The dnm bench
+-------------
+
+``benches/dnm.py`` is a command rather than a deck, because the dynamic noise margin needs the
+storage loop opened and signoff hands a deck the extracted cell as it is. The command reads the
+extracted netlist from ``$SIGNOFF_NETLIST`` and finds the four inverter devices by their connections,
+a gate on Q or QB and a drain or source on a rail. It moves their gates to two new ports, GQ and GQB,
+and stops unless it finds exactly two devices, one n and one p, reading each node. A first ngspice
+run draws the closed cell's butterfly as the hold bench does, and checks that the opened cell at
+Vn = 0 holds the same levels within 1 mV. A second run searches the critical duration of each pulse
+shape at ten amplitudes, all in one control script, and disturbs the stored state whose lobe is the
+smaller. The command prints ``rectangular_v2ps``, ``triangular_v2ps``, ``exponential_v2ps`` and
+``check_failures``, and leaves each shape's table as ``dnm_<shape>.csv``, with ``dnm.json``, in its
+run folder. ``doc/dnm.rst`` explains the method and gives the figures of both kits.
+
+Two settings of the search matter more than they seem. At 0.6 V a cell left close to its saddle
+point takes over a microsecond to settle on either side, so every transient runs at least 10 us.
+With 20 ns as the shortest run, near-critical pulses of a probe ended with neither state held. And the step size decides the critical
+duration: in a probe on the extracted SKY130 cell at the top rectangular amplitude, a maximum step of
+10 ns gave 34.2 ns, while a step of 0.1 ns gave 38.0 ns. A short maximum step over the whole run
+would take millions of steps, so a dummy source puts a hundred time points across each pulse
+instead, which gave the same 38.0 ns.
+
 Results
 -------
 
@@ -241,9 +264,9 @@ plots.
 Second sources
 --------------
 
-Each figure of the two benches is compared once with an independent source, on SKY130, in
-``tests/test_butterfly.py``, ``tests/test_hold_second_sources.py`` and
-``tests/test_readwrite_second_sources.py``:
+Each figure of the benches is compared once with an independent source, on SKY130, in
+``tests/test_butterfly.py``, ``tests/test_hold_second_sources.py``,
+``tests/test_readwrite_second_sources.py`` and ``tests/test_dnm_second_sources.py``:
 
 * Piecewise-linear inverter curves, whose largest squares follow in closed form, give the butterfly
   code's lobes to within 1e-9 V.
@@ -258,6 +281,12 @@ Each figure of the two benches is compared once with an independent source, on S
   forced nodes stay within the supply, since with WL high the curves end inside the supply's square
   and past their ends the deck's sources would draw squares outside the butterfly (333.0 mV and
   191.3 mV before that bound).
+* The noise exported by the dnm search deck on the schematic at 0.6 V carries Vn^2 tn, Vn^2 tn / 3
+  and 4/3 Vn^2 tn for the three shapes, within 1%. The double exponential stays positive and peaks
+  at 1.25 ln5 tn, and with its time constants swapped it keeps its energy but turns negative, which
+  the bench refuses. A rectangular pulse 1% longer than the critical duration that the search found
+  flips the cell, and one 1% shorter does not, in transients run outside the search
+  (``tests/test_dnm_second_sources.py``).
 * A slow transient ramp of each bitline, 1.4 mV a nanosecond, trips a cell with PUR lengthened to
   0.30 um at fs hot at 459.7 mV (BL) and 605.8 mV (BLB), against 463.3 mV and 608.2 mV from the
   bench's DC sweeps. The cell lags the ramp by a few millivolts.

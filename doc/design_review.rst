@@ -78,7 +78,10 @@ hold against the plan as written.
        checked returned itself.
      - DNM at 0.6 V, amplitudes scaled by each shape's peak factor, brackets checked at both ends,
        edges at 1% of tn.
-     - Pending with ``lapwing:bench:dnm`` and ``lapwing:fault:dnm_first_amplitude``.
+     - The ``dnm`` bench simulates 1 ps and 10 us before it bisects, and records a bracket that
+       flips at the floor or not at all without a figure
+       (``test_floor_and_no_flip_rows_give_no_figure`` in ``tests/test_dnm.py``). ``doc/dnm.rst``
+       names the one such bracket of the signoff runs, the lowest triangular amplitude on SKY130.
    * - 8
      - medium
      - Removing a tap ring failed neither LVS nor LU.b, since Magic ties the substrate to VSS anyway.
@@ -110,7 +113,9 @@ hold against the plan as written.
      - ``test_off_currents_alone_against_the_supply_current`` and the Seevinck tests in
        ``tests/test_hold_second_sources.py``. The optimiser takes its area from the drawn cell, and
        ``doc/sizing.rst`` sets it beside signoff's ``cell_area`` at the chosen point, equal on both
-       kits. The DNM checks are pending with ``lapwing:bench:dnm``.
+       kits. The DNM energies are set against their closed forms, and one critical duration against
+       transients 1% either side of it, in ``tests/test_dnm_second_sources.py``. Tau is pending with
+       ``lapwing:study:tau_triangular`` and ``lapwing:study:tau_exponential``.
    * - 13
      - low
      - A column that reads the same level twice gives no DOUT edge, so the access time measure
@@ -232,7 +237,9 @@ hold against the plan as written.
      - The bench prints ``check_failures``, which counts every failed check, a table short of its ten
        amplitudes and a DNM that is not the table's least entry. A binding project row ``dnm_checks``
        allows none, and the fault names that row.
-     - Pending with ``lapwing:bench:dnm`` and ``lapwing:fault:dnm_first_amplitude``.
+     - ``dnm_checks`` in both configurations, and the fault ``dnm_first_amplitude``, which signoff
+       reports caught by that row with 4 failed checks on SKY130. Its patch fails the minimum test
+       ``test_least_entry_in_both_orders`` as well (the fault ``dnm_first_amplitude_minimum``).
    * - 24
      - medium
      - A DNM deck cannot open the extracted storage loop. Signoff places the extracted cell ahead of
@@ -240,7 +247,9 @@ hold against the plan as written.
        simulate the schematic while the report says extracted.
      - ``dnm`` is a ``command`` bench on ``lw_bitcell`` that rewrites ``$SIGNOFF_NETLIST``. It finds
        the four inverter gates by connectivity and fails unless it finds exactly four.
-     - Pending with ``lapwing:bench:dnm``, whose level check at Vn = 0 runs on the extracted netlist.
+     - ``benches/dnm.py`` with ``lapwing/netlist/opened.py``, refused netlists in
+       ``tests/test_opened.py``, and the level check at Vn = 0, which runs on the extracted netlist in
+       every signoff run and counts in ``dnm_checks``.
    * - 25
      - medium
      - The CI budget left out ``sense_mismatch_slow``, ``pattern_test_slow``, the SKY130 fs-hot
@@ -249,8 +258,9 @@ hold against the plan as written.
      - These rows go in the budget. The cut is chosen from measured times before the tile is built,
        and DNM variants run as separate signoff points so that both cores share them.
      - ``doc/ci_budget.rst``, which holds the measured times of the steps built so far from a 2-core
-       run. It will carry these rows, measured the same way, once the DNM bench and the tile exist
-       (``lapwing:bench:dnm``, ``lapwing:block:lw_tile8``).
+       run, the ``dnm`` bench on the signed-off cell among them. The DNM variants and the tile rows
+       will be measured the same way once they exist (``lapwing:study:tau_triangular``,
+       ``lapwing:block:lw_tile8``).
    * - 26
      - low-medium
      - The evaluator's goal of 50 times the speed of one run per candidate was out of reach. Model

@@ -4,7 +4,7 @@ lapwing-cells is a Python library of layout primitives for low-leakage SRAM, and
 it, on SKY130 (nfet_01v8 and pfet_01v8 at 1.8 V) and IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V). One
 source draws, netlists and simulates every block on both kits. So far the library holds the 6T bitcell
 `lw_bitcell` on both kits with its schematic, the `hold` and `readwrite` benches, the static stability reports,
-the SKY130 device drawer, the adapter for the SG13G2 PCells, our own checks of two SG13G2 layout rules, and
+the `dnm` bench with its report of the cell's dynamic noise margin in retention, the SKY130 device drawer, the adapter for the SG13G2 PCells, our own checks of two SG13G2 layout rules, and
 the NSGA-II sizing study that chose the cell's device sizes on each kit, with the evaluator that simulates
 a population of sizings at every corner.
 Everything else in the plan is listed as open in `signoff/pending`.
@@ -15,8 +15,10 @@ Everything else in the plan is listed as open in `signoff/pending`.
 the bit on Q and QB, and two access devices connect them to the bitlines while the word line is high. The
 cell carries a substrate tap row on its bottom edge and an n-well tap row on its top edge, so mirrored
 neighbours share both and an array needs no strap column. One generator draws it on both kits from the
-kit's own devices. `doc/bitcell.rst` describes the floorplan and the benches, and `doc/stability_sky130.rst`
-and `doc/stability_ihp.rst` give every static figure at every corner.
+kit's own devices. `doc/bitcell.rst` describes the floorplan and the benches, `doc/stability_sky130.rst`
+and `doc/stability_ihp.rst` give every static figure at every corner, and `doc/dnm.rst` gives the energy of
+the least noise pulse that flips the cell at 0.6 V, for rectangular, triangular and double exponential
+pulses.
 
 | port | SKY130 layer | SG13G2 layer | use |
 |---|---|---|---|
@@ -65,7 +67,7 @@ from `pyproject.toml`), and draws every layout and renders every schematic, as `
 and `build/spice/<kit>/<cell>.spice`.
 `make test` runs the tests and `make rules` our own SG13G2 rule checks on every SG13G2 layout
 (`doc/rules.rst`). `make signoff` then runs `signoff run` on both configurations, `make report` writes the
-stability reports from those runs, and `.ci/run` does all of this but the reports as CI does, with the Debian
+stability and DNM reports from those runs, and `.ci/run` does all of this but the reports as CI does, with the Debian
 packages that it needs. `make bench-sizing` times the sizing evaluator (`doc/performance.rst`) and is not part
 of CI.
 
@@ -87,16 +89,16 @@ fault of the plan that is not built yet, so no release is cut while it holds a r
 | `lapwing/kits/` | the `Kit` class, `sky130.py` and `ihp.py`: layers, rule values, device names |
 | `lapwing/devices/` | the SKY130 MOS drawer, the SG13G2 PCell adapter, and each kit's contacts and taps |
 | `lapwing/cells/` | `bitcell.py` |
-| `lapwing/netlist/` | Jinja2 templates of the schematics and their renderer |
-| `lapwing/measure/` | butterfly SNM, write trip and standby leakage from the benches' exported data, and the worst-corner picker |
+| `lapwing/netlist/` | Jinja2 templates of the schematics and bench decks, their renderer, and the opening of a cell's storage loop |
+| `lapwing/measure/` | butterfly SNM, write trip, standby leakage and the DNM search's tables from the benches' exported data, and the worst-corner picker |
 | `lapwing/sim/` | batch ngspice runs, one process per deck, each in its own run folder |
 | `lapwing/sizing/` | the generated sizing modules of each kit, the sizing study, its chosen-point rule, and the evaluator of a population of sizings |
-| `lapwing/views/` | the generators of the stability and sizing reports |
-| `benches/` | the ngspice decks that signoff runs, with their post scripts |
+| `lapwing/views/` | the generators of the stability, DNM and sizing reports |
+| `benches/` | the ngspice decks that signoff runs, with their post scripts, and the `dnm` command |
 | `benchmarks/` | timing of the sizing evaluator, run by `make bench-sizing` |
 | `rules/` | our own KLayout checks of the SG13G2 rules LU.b and wide-metal spacing |
 | `signoff/` | a configuration for each kit, the locked specifications and `pending` |
 | `tests/` | pytest; `tests/cases/` for inputs we write, `tests/faults/` for planted faults |
-| `doc/` | design notes, the design review table, the generated stability reports, the rule checks and the CI time budget |
+| `doc/` | design notes, the design review table, the generated stability and DNM reports, the rule checks and the CI time budget |
 
 GDS, extracted netlists and waveforms stay in `build/` and are never committed.
