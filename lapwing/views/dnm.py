@@ -252,6 +252,13 @@ def kit_section(run, folder):
         lines += paragraph("Some amplitudes gave no critical duration and so no figure: " + "; ".join(
             f"{name} at {row.amplitude:.4g} V (peak {row.peak:.4g} V), {STATUS_WORDS[row.status]}"
             for name, row in missing) + ".")
+        rectangle = run.tables["rectangular"][0]
+        if rectangle.status == dnm.CRITICAL and any(
+                name != "rectangular" and row.status == dnm.NO_FLIP for name, row in missing):
+            lines += paragraph(
+                f"A triangular or double exponential pulse stays above the hold SNM for only part of its length, "
+                f"and at the bottom of the grid only by 5%, so it needs a far longer pulse than a rectangle of the "
+                f"same peak, which flips the cell at {rectangle.peak:.4g} V in {seconds(rectangle.duration)}.")
     else:
         lines += paragraph("Every amplitude of every grid found its critical duration.")
     for failure in summary["check_failures"]:
