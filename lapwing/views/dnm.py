@@ -340,7 +340,9 @@ def generate(signoff, output, project=None):
     target = output / "dnm.rst"
     plots = {f"{run.kit.short_name}_{quantity}.png": plot(run, quantity)
              for run in runs for quantity in ("duration", "energy")}
-    tree = work_tree(project, [target, folder])
+    # the stability reports too, which make report writes just before this one
+    reports = [output / f"stability_{kit.short_name}{suffix}" for kit in kits.known() for suffix in (".rst", "")]
+    tree = work_tree(project, [target, folder, *reports])
     text = document(runs, tree, "dnm")
 
     folder.mkdir(parents=True, exist_ok=True)

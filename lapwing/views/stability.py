@@ -622,8 +622,9 @@ def generate(kit_name, run, output, project=None):
     folder = output / f"stability_{kit.short_name}"
     target = output / f"stability_{kit.short_name}.rst"
     plots = draw(run, rows)
-    # every kit's report, so that writing one never marks the tree changed for the next
+    # every kit's report and the DNM report, so that writing one never marks the tree changed for the next
     reports = [output / f"stability_{other.short_name}{suffix}" for other in kits.known() for suffix in (".rst", "")]
+    reports += [output / "dnm.rst", output / "dnm"]
     tree = work_tree(project, reports)
     text = document(kit, settings, report, netlists.pop(), tree, rows, plots, folder)
 
