@@ -31,7 +31,7 @@ def plan(snm, vdd):
 def write_table(path, pulse, rows):
     with open(path, "w", newline="") as file:
         writer = csv.writer(file)
-        writer.writerow(["amplitude_v", "peak_v", "status", "duration_s", "bracket_low_s", "flip_s", "energy_v2ps"])
+        writer.writerow(dnm.TABLE_COLUMNS)
         for row in rows:
             each = row.entry
             figures = [f"{each.duration:.6g}", f"{each.low:.6g}", f"{each.flip:.6g}",

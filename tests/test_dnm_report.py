@@ -97,6 +97,24 @@ def test_a_garbled_table_is_refused(project, old, new, message):
         generate(project)
 
 
+# The hold bench prints to 1 uV and the report allows 2 uV between the two hold SNMs
+@pytest.mark.parametrize("printed, passes", [("217.1015", True), ("217.0985", True), ("217.1025", False),
+                                             ("217.0975", False)])
+def test_the_bench_hold_snm_must_be_the_hold_row(project, printed, passes):
+    edit(run_of(project, "sky130") / "spec" / "values.csv", "tt vdd=0.6,217.100,", f"tt vdd=0.6,{printed},")
+    if passes:
+        generate(project)
+    else:
+        with pytest.raises(ReportError, match="measured a hold SNM"):
+            generate(project)
+
+
+def test_a_missing_hold_row_is_refused(project):
+    edit(run_of(project, "ihp") / "spec" / "values.csv", "hold_snm_retention_corners,", "hold_snm,")
+    with pytest.raises(ReportError, match="0 values of hold_snm_retention_corners"):
+        generate(project)
+
+
 def test_a_missing_summary_is_refused(project):
     (run_of(project, "ihp") / POINT / "dnm.json").unlink()
     with pytest.raises(ReportError, match="dnm.json is missing"):

@@ -56,15 +56,9 @@ STATUSES = (CRITICAL, NO_FLIP, FLOOR_FLIP, UNDECIDED)
 OUTCOMES = ("held", "flipped", "undecided")
 
 EXPORT = ["v(noise)", "v(q)", "v(qb)"]
+TABLE_COLUMNS = ["amplitude_v", "peak_v", "status", "duration_s", "bracket_low_s", "flip_s", "energy_v2ps"]
 LEVELS = ["v(q)", "v(qb)", "v(oq)", "v(oqb)"]
 LEVEL_TOLERANCE = 1e-3
-
-
-def shape(name):
-    for each in SHAPES:
-        if each.name == name:
-            return each
-    raise MeasureError(f"unknown pulse shape '{name}'")
 
 
 def deck_value(value):

@@ -19,14 +19,14 @@ from matplotlib import style
 from matplotlib.figure import Figure
 
 from lapwing import kits
-from lapwing.measure import dnm
-from lapwing.views.stability import (DPI, KIT_TITLES, NETLISTS, ReportError, check_inputs, collect, configuration,
-                                     figure_block, folder_name, heading, paragraph, png, read_report, read_values, table,
-                                     work_tree)
+from lapwing.measure import MeasureError, dnm
+from lapwing.views.stability import (AGREEMENT_MV, DPI, KIT_TITLES, NETLISTS, ReportError, check_inputs, collect,
+                                     configuration, figure_block, folder_name, heading, number, paragraph, png,
+                                     read_report, read_values, table, work_tree)
 
 ROWS = {pulse.name: f"dnm_{pulse.name}" for pulse in dnm.SHAPES}
 CHECK_ROW = "dnm_checks"
-TABLE_COLUMNS = ["amplitude_v", "peak_v", "status", "duration_s", "bracket_low_s", "flip_s", "energy_v2ps"]
+HOLD_ROW = "hold_snm_retention_corners"
 SUMMARY_KEYS = ("hold_snm_v", "disturbed", "transients", "check_failures", "notes", "shapes")
 
 # Published minimum DNMs of the stability paper's Table 1, in V^2 ps (10^-12 V^2 s)
@@ -85,12 +85,12 @@ def read_table(path):
     with path.open(newline="") as stream:
         reader = csv.reader(stream)
         header = next(reader, None)
-        if header != TABLE_COLUMNS:
-            raise ReportError(f"{path}:1: header {header}, expected {','.join(TABLE_COLUMNS)}")
+        if header != dnm.TABLE_COLUMNS:
+            raise ReportError(f"{path}:1: header {header}, expected {','.join(dnm.TABLE_COLUMNS)}")
         for fields in reader:
             line = reader.line_num
-            if len(fields) != len(TABLE_COLUMNS):
-                raise ReportError(f"{path}:{line}: {len(fields)} fields, expected {len(TABLE_COLUMNS)}")
+            if len(fields) != len(dnm.TABLE_COLUMNS):
+                raise ReportError(f"{path}:{line}: {len(fields)} fields, expected {len(dnm.TABLE_COLUMNS)}")
             amplitude, peak, status, *figures = fields
             if status not in dnm.STATUSES:
                 raise ReportError(f"{path}:{line}: status '{status}' is none of {', '.join(dnm.STATUSES)}")
@@ -116,10 +116,18 @@ def read_summary(path):
     for key in SUMMARY_KEYS:
         if key not in summary:
             raise ReportError(f"{path} has no '{key}'")
-    for pulse in dnm.SHAPES:
-        if pulse.name not in summary["shapes"] or "grid" not in summary["shapes"][pulse.name]:
-            raise ReportError(f"{path} has no {pulse.name} grid")
     return summary
+
+
+def check_hold_snm(path, values, where, summary):
+    """The bench's own hold SNM is the hold bench's figure at the same point, from which it plans its grid."""
+    found = [value for value in values if value.row == HOLD_ROW and value.where == where]
+    if len(found) != 1:
+        raise ReportError(f"{path}: {len(found)} values of {HOLD_ROW} at {where}, expected one")
+    hold = number(found[0], path)
+    if not abs(hold - summary["hold_snm_v"] * 1e3) <= AGREEMENT_MV:
+        raise ReportError(f"the dnm bench measured a hold SNM of {summary['hold_snm_v'] * 1e3:.4f} mV, where "
+                          f"{HOLD_ROW} at {where} gives {hold:g} mV")
 
 
 def check_table(path, pulse, rows, grid, figure):
@@ -160,6 +168,12 @@ def kit_run(project, kit, run):
 
     folder = run / "spec" / "dnm" / folder_name(where)
     summary = read_summary(folder / "dnm.json")
+    check_hold_snm(path, values, where, summary)
+    vdd = rows[CHECK_ROW].points[0].supply
+    try:
+        grids = {pulse.name: dnm.amplitudes(pulse, summary["hold_snm_v"], vdd) for pulse in dnm.SHAPES}
+    except (TypeError, MeasureError) as error:
+        raise ReportError(f"{folder / 'dnm.json'}: no amplitude grid from its hold SNM: {error}") from None
     if len(summary["check_failures"]) != rows[CHECK_ROW].points[0].value:
         raise ReportError(f"{folder / 'dnm.json'} lists {len(summary['check_failures'])} failed checks where the "
                           f"{CHECK_ROW} row gives {rows[CHECK_ROW].points[0].value:g}")
@@ -168,7 +182,7 @@ def kit_run(project, kit, run):
         figures[pulse.name] = rows[ROWS[pulse.name]].points[0].value
         tables[pulse.name] = read_table(folder / f"dnm_{pulse.name}.csv")
         check_table(folder / f"dnm_{pulse.name}.csv", pulse, tables[pulse.name],
-                    summary["shapes"][pulse.name]["grid"], figures[pulse.name])
+                    grids[pulse.name], figures[pulse.name])
     return KitRun(kit, settings.name, report, netlists.pop(), figures, rows[CHECK_ROW].points[0].value, where,
                   summary, tables)
 

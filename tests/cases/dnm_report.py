@@ -55,6 +55,7 @@ def write_run(kit, snm, durations):
     with open(run / "spec" / "values.csv", "w", newline="") as file:
         writer = csv.writer(file)
         writer.writerow(["row", "where", "value", "unit", "netlist"])
+        writer.writerow(["hold_snm_retention_corners", WHERE, f"{snm * 1e3:.3f}", "mV", "layout"])
         for name in PEAKS:
             writer.writerow([f"dnm_{name}", WHERE, f"{least[name]:g}", "V^2 ps", "layout"])
         writer.writerow(["dnm_checks", WHERE, "0.0", "", "layout"])

@@ -18,7 +18,7 @@ Bexponential noise noise_2 v = {exponential*vn}*(exp(-time/(5*{tn})) - exp(-time
 
 * time points every hundredth of the pulse, so that the steps stay short while the noise drives the
 * cell; a maximum step as short would take millions of steps over the settling time
-Vgrid grid 0 pwl({% for point in range(grid + 1) %} {{ "{%g*span*tn}" % (point / grid) }} 0{% endfor %})
+Vgrid grid 0 pwl({% for point in range(points + 1) %} {{ "{%g*span*tn}" % (point / points) }} 0{% endfor %})
 Rgrid grid 0 1
 
 * series noise at both inverter inputs, raising the low node's gates and lowering the high node's
