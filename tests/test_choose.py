@@ -15,25 +15,39 @@ def point(trial, area, leakage=3.9, pd=(0.84, 0.15), **figures):
 
 def test_limits_come_from_the_locked_rows():
     assert JUDGED == {"hold_snm_mv": ("min", 250), "read_snm_mv": ("min", 100), "write_margin_mv": ("min", 150),
-                      "retention_snm_mv": ("min", 50), "leakage_pa": ("max", 200)}
+                      "retention_snm_mv": ("min", 50), "leakage_pa": ("max", 200), "area_um2": ("max", 16)}
 
 
-def test_the_smaller_area_is_chosen_in_both_orders():
-    small, large = point(1, 11.39), point(2, 11.78, leakage=0.2)
-    assert choose([small, large], JUDGED) is small
-    assert choose([large, small], JUDGED) is small
-
-
-def test_equal_areas_go_to_the_lower_leakage_in_both_orders():
-    leaky, tight = point(1, 11.7842, leakage=3.9), point(2, 11.7842, leakage=0.21)
+def test_the_least_leakage_is_chosen_in_both_orders():
+    leaky, tight = point(1, 11.39, leakage=3.92), point(2, 12.26, leakage=0.077)
     assert choose([leaky, tight], JUDGED) is tight
     assert choose([tight, leaky], JUDGED) is tight
 
 
-def test_equal_areas_and_leakage_go_to_the_smaller_sizes_in_both_orders():
+def test_equal_leakage_goes_to_the_smaller_area_in_both_orders():
+    large, small = point(1, 12.26, leakage=0.077), point(2, 11.7842, leakage=0.077)
+    assert choose([large, small], JUDGED) is small
+    assert choose([small, large], JUDGED) is small
+
+
+def test_equal_leakage_and_areas_go_to_the_smaller_sizes_in_both_orders():
     first, second = point(1, 11.7842, pd=(0.84, 0.15)), point(2, 11.7842, pd=(0.84, 0.2))
     assert choose([second, first], JUDGED) is first
     assert choose([first, second], JUDGED) is first
+
+
+def test_the_area_clears_its_limit_by_twenty_percent():
+    admitted, refused = point(1, 12.79, leakage=0.5), point(2, 12.81, leakage=0.1)
+    assert choose([refused, admitted], JUDGED) is admitted
+    assert choose([admitted, refused], JUDGED) is admitted
+
+
+@pytest.mark.parametrize("field", ["area_um2", "leakage_pa"])
+def test_a_member_without_area_or_leakage_fails(field):
+    member = point(2, 11.78)
+    del member[field]
+    with pytest.raises(ChoiceError, match=f"point 2 has no {field}, so it cannot be judged"):
+        choose([point(1, 11.39), member], JUDGED)
 
 
 @pytest.mark.parametrize("figure, inside, past", [
@@ -44,10 +58,12 @@ def test_equal_areas_and_leakage_go_to_the_smaller_sizes_in_both_orders():
     ("leakage_pa", 160.0, 160.01),
 ])
 def test_the_margin_is_twenty_percent_of_each_limit(figure, inside, past):
-    cleared = point(2, 11.78, **{figure: inside})
-    missed = point(1, 11.39, **{figure: past})
+    cleared = point(2, 11.78, leakage=3.9, **{figure: inside})
+    missed = point(1, 11.39, leakage=0.2, **{figure: past})
     assert choose([missed, cleared], JUDGED) is cleared
     assert choose([cleared, missed], JUDGED) is cleared
+    with pytest.raises(ChoiceError, match=f"misses {figure}"):
+        choose([missed], JUDGED)
 
 
 def test_an_empty_pareto_set_fails():

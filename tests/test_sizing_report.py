@@ -189,8 +189,10 @@ def test_report_prints_the_study_from_its_code(project):
     assert "(PD 0.84/0.15, PU 0.42/0.15, PG 0.42/0.15 on SKY130; PD 0.3/0.13, PU 0.15/0.13, PG 0.15/0.13" in flat
     assert row_named(text, "``read_snm``")[1:] == ["read SNM, worst corner", ">= 100 mV, chosen point >= 120",
                                                    ">= 80 mV, chosen point >= 96"]
-    assert row_named(text, "``cell_area``")[1:] == ["drawn bounding-box area", "<= 16 um2", "<= 16 um2"]
-    assert "clear their limits by at least 20%" in flat
+    assert row_named(text, "``cell_area``")[1:] == ["drawn bounding-box area", "<= 16 um2, chosen point <= 12.8",
+                                                    "<= 16 um2, chosen point <= 12.8"]
+    assert "the point of least standby leakage at tt whose" in flat
+    assert "clear their limits by at least 20%. Equal leakage goes to the smaller area" in flat
 
 
 def test_report_names_the_study_run_and_the_signoff_run(project):

@@ -1,5 +1,6 @@
-"""The chosen point of a Pareto set: the smallest-area member whose worst-corner figures all clear their
-limits by at least 20%, ties broken by the lower leakage and then by the sizes in order."""
+"""The chosen point of a Pareto set: the member with the least standby leakage among those whose
+worst-corner figures and bounding-box area all clear their limits by at least 20%, ties broken by the
+smaller area and then by the sizes in order."""
 
 import math
 
@@ -15,6 +16,7 @@ JUDGED = {
     "write_margin_mv": "write_margin",
     "retention_snm_mv": "hold_snm_retention_corners",
     "leakage_pa": "standby_leakage",
+    "area_um2": "cell_area",
 }
 
 
@@ -39,7 +41,9 @@ def limits(rows):
 def shortfall(point, figure, sense, limit):
     """How far a figure falls short of clearing its limit by the margin, in units of the limit; zero or
     less clears it."""
-    value = point.get(figure)
+    if figure not in point:
+        raise ChoiceError(f"point {point.get('trial', '?')} has no {figure}, so it cannot be judged")
+    value = point[figure]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
         raise ChoiceError(f"point {point.get('trial', '?')}: {figure} is {value!r}, not a figure")
     if sense == AT_LEAST:
@@ -49,7 +53,7 @@ def shortfall(point, figure, sense, limit):
 
 def order(point):
     sizes = point["sizes"]
-    return (point["area_um2"], point["leakage_pa"], *(value for device in DEVICES for value in sizes[device]))
+    return (point["leakage_pa"], point["area_um2"], *(value for device in DEVICES for value in sizes[device]))
 
 
 def choose(points, judged):

@@ -576,8 +576,9 @@ def study_section(parts):
 
     figures = listed([words(field, known[0]) for field in chooser.JUDGED])
     lines += paragraph(
-        f"From the Pareto set we take the point of least area whose {figures} all clear their limits by at least "
-        f"{chooser.MARGIN:.0%}. Equal areas go to the lower leakage, then to the smaller sizes in the order "
+        f"From the Pareto set we take the point of least standby leakage at tt whose {figures} all clear their "
+        f"limits by at least {chooser.MARGIN:.0%}. Equal leakage goes to the smaller area, then to the smaller "
+        f"sizes in the order "
         f"{', '.join(device.upper() for device in chooser.DEVICES)}, width before length. The rule is "
         f"``lapwing.sizing.choose``, and this report applies it again to each Pareto set and fails unless it "
         f"gives the module's chosen point.")
