@@ -6,6 +6,9 @@ import sys
 
 import pytest
 
+from lapwing.netlist import schematic
+from lapwing.sizing import points_sky130
+
 from conftest import ROOT, bitcell_netlist, models, printed, require_ngspice
 
 VDD = 0.6
@@ -62,3 +65,19 @@ def test_command_on_a_cell_it_cannot_open_fails(tmp_path):
     assert result.returncode != 0
     assert "dnm: 3 inverter devices" in result.stderr
     assert "check_failures" not in result.stdout
+
+
+def test_search_decides_every_amplitude_of_the_slowest_pareto_member(tmp_path):
+    require_ngspice()
+
+    slowest = min(points_sky130.PARETO, key=lambda point: point["leakage_pa"])
+    assert slowest["trial"] == 285
+    result = run_command(tmp_path, netlist=schematic("sky130", "lw_bitcell", sizes=slowest["sizes"]))
+    assert result.returncode == 0, result.stderr
+    assert "neither state held" not in result.stderr
+    assert printed(result.stdout)["check_failures"] == 0, result.stderr
+    for shape in ("rectangular", "triangular", "exponential"):
+        with open(tmp_path / f"dnm_{shape}.csv", newline="") as file:
+            statuses = [row["status"] for row in csv.DictReader(file)]
+        assert len(statuses) == 10 and "undecided" not in statuses
+        assert "critical" in statuses

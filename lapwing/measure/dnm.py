@@ -41,9 +41,9 @@ EDGE = 0.01
 SETTLE = 5.0
 GRID = 100
 
-# At 0.6 V a cell left near its saddle point takes over a microsecond to settle on either side, so
-# every transient runs at least this long, well past the 20 ns that a nominal supply would need.
-SHORTEST_RUN = 10e-6
+# At 0.6 V a cell left near its saddle point settles on either side in a time set by its leakage-level
+# currents, tens of microseconds for the low-leakage cell, so every transient runs at least this long.
+SHORTEST_RUN = 100e-6
 CHECK_FACTORS = (0.5, 0.95)
 ENERGY_TOLERANCE = 0.01
 

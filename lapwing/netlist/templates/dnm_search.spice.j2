@@ -1,7 +1,8 @@
 dnm search: {{ opened_cell }} at Vn pulses, holding Q {{ "low" if state == 0 else "high" }}
 .include {{ header }}
 .include {{ opened }}
-.option gmin=1e-15
+* the default reltol reads the critical duration about 2% short
+.option gmin=1e-15 reltol=1e-5
 .param vn=0 tn={{ ceiling }} span=1 rectangular=0 triangular=0 exponential=0
 .param edge={{ "{%g*tn}" % edge }}
 
