@@ -17,11 +17,15 @@ def test_cell_destroyed_by_a_read_has_no_read_lobe(tmp_path):
     assert butterfly.snm <= 0
 
 
-# Hold SNM of the chosen point at tt and at its weakest retention corner, as signoff printed them on
-# the extracted cell before lobes were bounded by crossings. The schematic agrees to 0.01 mV.
+# Hold SNM of the starting point at tt and at its weakest retention corner, as signoff printed them on
+# the extracted cell when it was the chosen point, before lobes were bounded by crossings. The
+# schematic agrees to 0.01 mV.
+STARTING = {"pd": (0.84, 0.15), "pu": (0.42, 0.15), "pg": (0.42, 0.15)}
+
+
 @pytest.mark.parametrize("section, temperature, vdd, snm_mv", [("tt", 27, 1.8, 704.9), ("fs", 125, 0.6, 104.5)])
-def test_chosen_point_keeps_its_hold_figures(tmp_path, section, temperature, vdd, snm_mv):
-    netlist = schematic("sky130", "lw_bitcell")
+def test_starting_point_keeps_its_hold_figures(tmp_path, section, temperature, vdd, snm_mv):
+    netlist = schematic("sky130", "lw_bitcell", STARTING)
     butterfly = lobes(run_bench(tmp_path / "hold", "hold", netlist, vdd, section, temperature), vdd)
     assert butterfly.crossings == 3
     assert butterfly.snm * 1e3 == pytest.approx(snm_mv, abs=0.1)

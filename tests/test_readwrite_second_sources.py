@@ -2,9 +2,11 @@ import pytest
 
 from conftest import (CASES, bench_deck, bitcell_netlist, lobes, resized, run_bench, run_ngspice,
                       run_seevinck)
+from lapwing import kits
 from lapwing.measure.bench import write_sweeps
 from lapwing.measure.wrdata import read_vectors
 from lapwing.measure.write import write_margin
+from lapwing.sizing import chosen
 
 RAMP = CASES / "write_ramp.spice"
 VDD = 1.8
@@ -20,10 +22,11 @@ def ramp_trip(bitline, high, low):
 
 
 def test_transient_ramp_agrees_with_the_write_sweep(tmp_path):
-    # A longer PUR makes QB easier to pull down, so the two sides trip apart. At fs hot, the corner
-    # where the cell is hardest to write, at 1.4 mV a nanosecond the cell lags the ramp by a few
-    # millivolts at most, and the sweep's 5 mV steps add as much again.
-    netlist = resized(bitcell_netlist(), "PUR", "L", 0.3)
+    # A PUR twice as long makes QB easier to pull down, so the two sides trip apart. At fs hot, the
+    # corner where the cell is hardest to write, at 1.4 mV a nanosecond the cell lags the ramp by a
+    # few millivolts at most, and the sweep's 5 mV steps add as much again.
+    length = chosen(kits.get("sky130"))["pu"][1]
+    netlist = resized(bitcell_netlist(), "PUR", "L", f"{2 * length:g}")
     folder = run_bench(tmp_path / "readwrite", "readwrite", netlist, VDD, "fs", 125)
     trips = write_margin(*write_sweeps(folder, "readwrite"), VDD)
     dc = {"q": trips.q, "qb": trips.qb}

@@ -3,8 +3,10 @@ Seevinck rotated-axis SNM of lw_bitcell at nominal and retention supply
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include lw_bitcell.spice
 .temp 27
-* tight tolerance, since this deck is the reference for the hold figure
-.option reltol=1e-6
+* tight tolerance, since this deck is the reference for the hold figure. The hold bench's gmin is
+* kept, because the default 1e-12 S at every junction moves the 0.6 V curves of a low-leakage cell,
+* by 0.7 mV of SNM at PD 0.92/0.17, PU 0.42/0.30 and PG 0.44/0.175.
+.option reltol=1e-6 gmin=1e-15
 .param vnom=1.8 vret=0.6
 * word line as a share of the supply: 0 for hold, 1 for read
 .param word_line=0
