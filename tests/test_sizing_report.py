@@ -488,25 +488,47 @@ def test_command_without_runs_names_make_signoff(tmp_path):
     assert not (tmp_path / "doc").exists()
 
 
-def near_part(points, chosen_trial):
-    module = SimpleNamespace(pareto=points, point=next(point for point in points if point["trial"] == chosen_trial))
-    return SimpleNamespace(module=module)
+def test_the_starting_point_is_set_beside_a_chosen_point_that_differs(project):
+    edit_module(project, "sky130", "'sizes': {'pd': (0.84, 0.15), 'pu': (0.42, 0.2), 'pg': (0.52, 0.15)}",
+                "'sizes': {'pd': (0.84, 0.15), 'pu': (0.42, 0.15), 'pg': (0.42, 0.15)}")
+    git(project, "commit", "-q", "-am", "starting point")
+    text = generate(project)
+    flat = " ".join(text.split())
+    assert ("and chose the starting point, trial 5 (PD 0.84/0.15, PU 0.42/0.15, PG 0.42/0.15). The table sets it "
+            "beside the chosen point.") in flat
+    assert "Chosen, trial 3" in text and "Starting, trial 5" in text
+    assert row_named(text, "drawn bounding-box area", "Chosen, trial 3")[1:] == ["11.96 um2", "11.63 um2"]
+    leakage = row_named(text, "standby leakage at 0.6 V, fs hot", "Chosen, trial 3")
+    assert len(leakage) == 3 and leakage[1].endswith(" pA") and leakage[1] != leakage[2]
+    retention = row_named(text, "hold SNM at 0.6 V", "Chosen, trial 3")
+    assert " mV at " in retention[1] and " mV at " in retention[2]
 
 
-def near_point(trial, area, leakage):
-    return {"trial": trial, "area_um2": area, "leakage_pa": leakage,
-            "sizes": {"pd": (0.84, 0.15), "pu": (0.42, 0.15), "pg": (0.42, 0.15)}}
+def test_a_chosen_point_that_is_the_starting_point_says_so(project):
+    flat = " ".join(generate(project).split())
+    assert "The chosen point is also the starting point, the least of every range" in flat
 
 
-def test_the_quietest_point_near_the_chosen_area_is_named_in_both_orders():
-    chosen_point = near_point(0, 11.39, 3.921)
-    quiet, quieter, outside = near_point(7, 11.70, 1.2), near_point(8, 11.95, 0.128), near_point(9, 11.96, 0.05)
-    for points in ([chosen_point, quiet, quieter, outside], [outside, quieter, quiet, chosen_point]):
-        text = sizing.near_text(near_part(points, 0))
-        assert text.startswith("Within 5% of the chosen area, trial 8 ")
-        assert "0.1280 pA at tt against the chosen point's 3.921 pA, in 11.95 against 11.39 um2" in text
+def test_a_set_without_the_starting_point_says_so(project):
+    flat = " ".join(generate(project).split())
+    assert "The starting point is no member of this Pareto set, so it is not set beside the chosen point" in flat
 
 
-def test_a_chosen_point_that_leaks_least_nearby_is_said_to():
-    points = [near_point(0, 11.39, 3.921), near_point(7, 11.70, 4.5), near_point(9, 12.5, 0.05)]
-    assert sizing.near_text(near_part(points, 0)).startswith("No Pareto point within 5% of the chosen area")
+def test_a_module_picked_again_names_the_command(project):
+    edit_module(project, "sky130", "do not edit.\n", "do not edit.\n# The chosen point was then picked again from "
+                "this Pareto set by `python3 -m lapwing.sizing choose sky130`.\n")
+    git(project, "commit", "-q", "-am", "picked again")
+    flat = " ".join(generate(project).split())
+    assert "(W/L in um), picked from the committed Pareto set by ``python3 -m lapwing.sizing choose sky130``." in flat
+
+
+@pytest.mark.parametrize("line, words", [
+    ("# The chosen point was then picked again from this Pareto set by `python3 -m lapwing.sizing choose "
+     "ihp-sg13g2`.", "picked by `python3 -m lapwing.sizing choose ihp-sg13g2`, not by"),
+    ("# The chosen point was picked by hand.", "does not name the command that picked the chosen point"),
+])
+def test_a_module_picked_again_by_another_command_fails(project, line, words):
+    edit_module(project, "sky130", "do not edit.\n", f"do not edit.\n{line}\n")
+    git(project, "commit", "-q", "-am", "picked again")
+    with pytest.raises(ReportError, match=words):
+        generate(project)
