@@ -69,9 +69,12 @@ def test_exponential_pulse_is_positive_and_peaks_where_it_should(search):
     assert noise[peak] == pytest.approx(EXPONENTIAL.peak * row.amplitude, rel=0.005)
 
 
-def pulse_deck(search, pulse, amplitude, durations, swapped=False):
+def pulse_deck(search, pulse, amplitude, durations, swapped=False, reltol=None):
     """The search deck's circuit with a control script of our own: one transient per duration."""
     circuit = search["deck"].split("\n.control\n")[0]
+    if reltol is not None:
+        assert circuit.count(" reltol=1e-5") == 1
+        circuit = circuit.replace(" reltol=1e-5", f" reltol={reltol}")
     if swapped:
         old = "(exp(-time/(5*{tn})) - exp(-time/{tn}))"
         assert old in circuit
@@ -85,10 +88,12 @@ def pulse_deck(search, pulse, amplitude, durations, swapped=False):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def test_critical_duration_lies_between_one_percent_either_side(search, tmp_path):
+# The search's own solver tolerance, and one a hundred times tighter
+@pytest.mark.parametrize("reltol", [None, "1e-7"])
+def test_critical_duration_lies_between_one_percent_either_side(search, tmp_path, reltol):
     row = critical(search, RECTANGULAR)
     above, below = row.search.high * (1 + BRACKET), row.search.high * (1 - BRACKET)
-    deck = pulse_deck(search, RECTANGULAR, row.amplitude, [above, below])
+    deck = pulse_deck(search, RECTANGULAR, row.amplitude, [above, below], reltol=reltol)
     sim.run_all(SKY130, [sim.Run("bracket", tmp_path, "bracket.spice", deck)])
 
     time, _, q, qb = dnm.read_export(tmp_path / "pulse_0.txt")
