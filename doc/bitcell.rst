@@ -51,23 +51,25 @@ that gate's end comes too close to it, which happens on SG13G2, whose gate ends 
 the diffusion against a diffusion space of 0.21 um.
 
 The tiling pitch is the cell's ``boundary`` box, and the bounding boxes below are the ``cell_area``
-figures of the signoff runs at commit 0e77b02 named under Results. The area figure is the bounding box
+figures of the signoff runs at commit 33af0d3 named under Results. The area figure is the bounding box
 of everything drawn, including the halves of the shared taps, wells and implants that extend past the pitch, so it
 is conservative.
 
 =========  ======================  =============
 Kit        Pitch                   Bounding box
 =========  ======================  =============
-SKY130     1.69 um by 4.075 um     11.39 um2
+SKY130     1.82 um by 4.18 um      12.26 um2
 SG13G2     2.20 um by 3.525 um     12.20 um2
 =========  ======================  =============
 
 On SKY130 the width is set by the two access devices with a diffusion space between them, and on
 SG13G2 by a storage strip, the cross-coupling contact of the other side and the local spacing
 between them. The height follows the stack of rows, so a wider PD makes the cell taller by the same
-amount. The SKY130 cell drawn before this generator shared each pull-down's drain with its access
-device and measured 11.78 um2. Sharing diffusion inside the cell is not open to the SG13G2 PCells,
-and on SKY130 the shared sources alone bring the area below that figure.
+amount. At the starting sizes (PD 0.84/0.15, PU 0.42/0.15, PG 0.42/0.15) the SKY130 cell is 1.69 um
+by 4.075 um with an 11.39 um2 bounding box. The chosen cell's longer devices, with the pull-up at
+0.30 um, add 0.13 um to the width and 0.105 um to the height, and the kit's KLayout DRC deck in
+signoff passes on it, so the contacted poly spacing holds at the new lengths. Sharing diffusion
+inside the cell is not open to the SG13G2 PCells.
 
 Outside the committed tests, we drew seven further size sets, the tests' two odd-length sets and
 five with wider, longer or both (for example PD 1.26/0.15, PU 0.42/0.30 and PG 0.84/0.15 on SKY130,
@@ -93,22 +95,27 @@ Sizes
 -----
 
 The sizes come from ``lapwing/sizing/points_sky130.py`` and ``lapwing/sizing/points_ihp.py``, which
-the NSGA-II sizing study writes (``doc/sizing.rst``). On both kits it chose the plan's starting point,
-its first candidate, because nothing smaller lies in its ranges and that cell clears every limit by
-20% (W/L in um):
+the NSGA-II sizing study writes (``doc/sizing.rst``). The chosen point is the Pareto member with the
+least standby leakage at 0.6 V, tt, among those whose worst-corner figures and bounding box clear
+their limits by 20%. On SKY130 that is trial 305, whose devices are longer than the kit minimum,
+because the SKY130 devices at 0.15 um leak tens of times more than at 0.17 um. It leaks 0.077 pA at
+tt and 133 pA at fs hot in the study, against 3.92 pA and 9.7 nA for the starting point, which the
+first rule (the smallest area) had chosen. On SG13G2 the starting point already leaks least (W/L in
+um):
 
 =======  ===========  ===========
 Device   SKY130       SG13G2
 =======  ===========  ===========
-PD       0.84/0.15    0.30/0.13
-PU       0.42/0.15    0.15/0.13
-PG       0.42/0.15    0.15/0.13
+PD       0.92/0.17    0.30/0.13
+PU       0.42/0.30    0.15/0.13
+PG       0.44/0.175   0.15/0.13
 =======  ===========  ===========
 
-PD is twice the kit's smallest width, so a halved PD is still a legal device. Halved, it leaves the
-extracted cell a read SNM of 189.61 mV at sf hot on SKY130 and 141.282 mV at fs hot on SG13G2, above
-the limits of 100 and 80 mV, in the halved-PD fault runs of ``signoff run`` at commit a294fe5. The
-fault is therefore not caught, as the sizing study foretold, and it stays in ``signoff/pending``.
+PD is at least twice the kit's smallest width, so a halved PD is still a legal device. Halved, it
+leaves the extracted cell a read SNM of 184.886 mV at sf hot on SKY130 and 141.282 mV at fs hot on
+SG13G2, above the limits of 100 and 80 mV, in the halved-PD fault runs of ``signoff run`` at commit
+33af0d3. The fault is therefore not caught, as the sizing study foretold (184.888 and 141.281 mV),
+and it stays in ``signoff/pending``.
 
 The SG13G2 devices
 ------------------
@@ -166,8 +173,8 @@ loop narrower than 0.1% of VDD merges two crossings into one, so an even count i
 The second half measures the write trip. With Q holding 1, set by ``.nodeset``, BL falls from VDD
 to -VDD/2 in 5 mV steps while BLB stays at VDD, and the trip is the BL voltage at which Q falls
 through QB. The same is done for QB with BLB, and the smaller trip is printed as
-``write_margin_mv``. For example, at tt the BL sweep trips at 633 mV, so a write driver has that much
-room above ground. A cell that only flips with its bitline below ground prints a negative margin,
+``write_margin_mv``. For example, at tt the BL sweep of the SKY130 schematic trips at 728 mV, so a
+write driver has that much room above ground. A cell that only flips with its bitline below ground prints a negative margin,
 which fails the row on its value without voiding the run. The run fails if a sweep never trips or
 if the cell flips back. A cell that has already flipped at a sweep's first point holds no 1 to
 write. Both sweeps start in the read condition, so that is a cell that a read destroys. Its run
@@ -209,9 +216,14 @@ smaller. The command prints ``rectangular_v2ps``, ``triangular_v2ps``, ``exponen
 ``check_failures``, and leaves each shape's table as ``dnm_<shape>.csv``, with ``dnm.json``, in its
 run folder. ``doc/dnm.rst`` explains the method and gives the figures of both kits.
 
-Two settings of the search matter more than they seem. At 0.6 V a cell left close to its saddle
-point takes over a microsecond to settle on either side, so every transient runs at least 10 us.
-With 20 ns as the shortest run, near-critical pulses of a probe ended with neither state held. And the step size decides the critical
+Three settings of the search matter more than they seem. At 0.6 V a cell left close to its saddle
+point settles on either side in a time set by its leakage-level currents, so every transient runs
+the pulse plus 5 tn and at least 100 us. With 20 ns as the shortest run, near-critical pulses of the
+first cell ended with neither state held, and at 10 us the least-leakage SKY130 Pareto member (trial
+285) still gave 23 failed checks and no rectangular or triangular DNM on its schematic, which
+``tests/test_dnm_bench.py`` now searches with every amplitude decided. The search deck sets
+``reltol=1e-5``, since at ngspice's default of 1e-3 a rectangular pulse 1% longer or shorter than the
+critical duration that the search found no longer flips or holds the SKY130 schematic as it should. And the step size decides the critical
 duration: in a probe on the extracted SKY130 cell at the top rectangular amplitude, a maximum step of
 10 ns gave 34.2 ns, while a step of 0.1 ns gave 38.0 ns. A short maximum step over the whole run
 would take millions of steps, so a dummy source puts a hundred time points across each pulse
@@ -221,21 +233,21 @@ Results
 -------
 
 All figures below are from ``signoff run`` of both configurations on the Magic-extracted layouts, at
-commit 0e77b02. Both runs end SIGNOFF OPEN, with DRC, LVS, extraction and the Q-to-QB short fault
-passing, and only the tile's two rows open.
+commit 33af0d3. Both runs end SIGNOFF OPEN, with DRC, LVS, extraction, ``dnm_checks`` and the Q-to-QB
+short fault passing, and only the tile's two rows and the halved-PD fault open.
 
 ==========================================  ===================  ===================  ==============
 Row                                         SKY130 worst         SG13G2 worst         Limit
 ==========================================  ===================  ===================  ==============
-hold SNM at nominal supply                  630.7 mV, sf hot     422.7 mV, ff hot     250 / 200 mV
-read SNM                                    321.7 mV, sf hot     169.1 mV, fs hot     100 / 80 mV
-write margin                                468.3 mV, fs hot     323.0 mV, sf cold    150 / 100 mV
-hold SNM at 0.6 V, mean - 3 sigma           177.0 mV             224.6 mV             50 mV
-hold SNM at 0.6 V, every corner             104.5 mV, fs hot     223.3 mV, fs hot     50 mV
-standby leakage at 0.6 V, every sample      21.8 pA, sample 15   22.2 pA, sample 38   200 pA
-standby leakage at 0.6 V, ff hot            4938 pA              4655 pA              stretch row
-standby leakage at 0.6 V, fs hot            9690 pA                                   stretch row
-cell area (bounding box)                    11.39 um2            12.20 um2            16 um2
+hold SNM at nominal supply                  606.1 mV, sf hot     422.7 mV, ff hot     250 / 200 mV
+read SNM                                    312.4 mV, sf hot     169.1 mV, fs hot     100 / 80 mV
+write margin                                598.2 mV, fs hot     323.0 mV, sf cold    150 / 100 mV
+hold SNM at 0.6 V, mean - 3 sigma           224.1 mV             224.6 mV             50 mV
+hold SNM at 0.6 V, every corner             178.7 mV, sf cold    223.3 mV, fs hot     50 mV
+standby leakage at 0.6 V, every sample      0.307 pA, sample 18  22.2 pA, sample 38   200 pA
+standby leakage at 0.6 V, ff hot            110.1 pA             4655 pA              stretch row
+standby leakage at 0.6 V, fs hot            171.6 pA                                  stretch row
+cell area (bounding box)                    12.26 um2            12.20 um2            16 um2
 ==========================================  ===================  ===================  ==============
 
 Where two limits are given, the first is SKY130's and the second SG13G2's. The SG13G2 figures lie
@@ -246,18 +258,19 @@ The two kits name their skew corners oppositely. SKY130's sf is fast N, slow P, 
 slow N, fast P. The read SNM is smallest where N is fast and P slow on both (sf hot on SKY130, fs hot
 on SG13G2), and the write margin where N is slow and P fast (fs hot on SKY130, sf cold on SG13G2).
 
-At 0.6 V the SKY130 cell is weakest and leakiest at fs hot, where its fast pull-ups carry most of the
-standby current, so the SKY130 configuration adds a stretch row there beside the locked ff hot one.
-On SG13G2 ff hot is the leakiest of the hot corners. A probe run of the SG13G2 configuration at
-commit 848dade with a temporary stretch row read 671 pA at sf hot and 1232 pA at fs hot, against
-4655 pA at ff hot, so that configuration has no such row.
+At 0.6 V the SKY130 cell leaks most at fs hot, where its fast pull-ups carry most of the standby
+current, so the SKY130 configuration adds a stretch row there beside the locked ff hot one. On
+SG13G2 ff hot is the leakiest of the hot corners. A probe run of the SG13G2 configuration at commit
+848dade with a temporary stretch row read 671 pA at sf hot and 1232 pA at fs hot, against 4655 pA at
+ff hot, so that configuration has no such row.
 
-Against the earlier SKY130 drawing at commit 7caade9, the SNM and write rows without mismatch are
-the same to the last printed digit, and the hot leakage rows moved by about 0.1% (4943 to 4938 pA at
-ff hot). The mismatch rows moved more: the retention figure from 174.2 to 177.0 mV and the worst
-leakage sample from 10.2 pA (sample 7) to 21.8 pA (sample 15), while the leakage at tt, 0.6 V without
-mismatch is 3.87 pA in this run. The samples keep their seeds, and we take the new draws to come from
-the new extracted netlist, whose devices differ in order and shape.
+The SKY130 cell signed off before, at the starting sizes in the run at commit 0e77b02, read 630.7 mV
+hold, 321.7 mV read and 468.3 mV write at their worst corners, 177.0 mV in retention after mismatch
+and 104.5 mV at fs hot, 0.6 V. It leaked 21.8 pA in its worst sample, 4938 pA at ff hot and 9690 pA
+at fs hot, in 11.39 um2. The chosen cell gives up 24.6 mV of hold SNM and 9.3 mV of read SNM, and
+0.87 um2 of bounding box, for 71 times less leakage in the worst sample, 45 and 56 times less at the
+hot corners, and 74 mV more retention margin at its worst corner. Its longer devices match better,
+so the retention figure after mismatch rose by 47 mV as well.
 ``doc/stability_sky130.rst`` and ``doc/stability_ihp.rst`` give every figure at every corner, with
 plots.
 
@@ -271,11 +284,14 @@ Each figure of the benches is compared once with an independent source, on SKY13
 * Piecewise-linear inverter curves, whose largest squares follow in closed form, give the butterfly
   code's lobes to within 1e-9 V.
 * A second ngspice deck, ``tests/cases/seevinck_snm.spice``, uses Seevinck's rotated axes at tt,
-  27 C on the schematic. It agrees with the hold figure to 0.03 mV at 1.8 V (704.9 mV) and at 0.6 V
-  (217.1 mV), and on each lobe of a cell whose PDR is cut to 0.42 um, which makes the lobes differ.
-* The off currents of PUL, PDR and PGL simulated alone at the held biases sum to 3.90 pA at 0.6 V,
-  tt, against the cell's 3.92 pA. The difference is the junction leakage of PGR, whose source and
-  drain both sit at VDD.
+  27 C on the schematic, with the hold bench's gmin. It agrees with the hold figure to 0.35 mV at
+  1.8 V (682.7 against 683.1 mV) and to 0.1 mV at 0.6 V (256.27 against 256.37 mV), and on each lobe
+  of a cell whose PDR is cut to 0.42 um, which makes the lobes differ. At ngspice's default gmin the
+  deck read 255.65 mV at 0.6 V, because the 1e-12 S across each junction moves the 0.6 V curves of a
+  cell that leaks 0.077 pA.
+* The off currents of PUL, PDR and PGL simulated alone at the held biases sum to 0.055 pA at 0.6 V,
+  tt, against the cell's 0.077 pA. The difference is the junction leakage of PGR, whose source and
+  drain both sit at VDD, bounded by twice PGL's 0.014 pA.
 * The same Seevinck deck with its word line high agrees with the read butterfly on each lobe of the
   cell with PDR at 0.42 um at sf hot, 328.5 mV and 182.3 mV, to 0.02 mV. It counts only lines whose
   forced nodes stay within the supply, since with WL high the curves end inside the supply's square
@@ -288,5 +304,5 @@ Each figure of the benches is compared once with an independent source, on SKY13
   flips the cell, and one 1% shorter does not, in transients run outside the search
   (``tests/test_dnm_second_sources.py``).
 * A slow transient ramp of each bitline, 1.4 mV a nanosecond, trips a cell with PUR lengthened to
-  0.30 um at fs hot at 459.7 mV (BL) and 605.8 mV (BLB), against 463.3 mV and 608.2 mV from the
+  0.60 um at fs hot at 595.1 mV (BL) and 699.4 mV (BLB), against 598.2 mV and 703.1 mV from the
   bench's DC sweeps. The cell lags the ramp by a few millivolts.

@@ -4,7 +4,9 @@ Design review findings
 The plan of lapwing-cells went through three reviews before and during the first design work. Three
 more faults, findings 20 to 22, showed up when the sizing evaluator and the readwrite bench ran, and
 one more review of the changed plan and of the next work items (the repair of those faults, the DNM
-bench and the primitives) widened finding 21 and found 23 to 27. This table takes each finding in
+bench and the primitives) widened finding 21 and found 23 to 27. A review of the chosen point, the
+DNM search and the next work items found 28 to 34, of which this table holds the three that the
+redrawn bitcell answers, 28, 29 and 34. This table takes each finding in
 the order of the plan's design review, with the case that failed, what we do about it, and the test
 or run that covers it. Where the covering part is not built yet, the row names that part, and the
 part stands in ``signoff/pending`` until it is.
@@ -277,3 +279,34 @@ hold against the plan as written.
      - The matched pair's measured offset over its Pelgrom estimate is a binding project row, 0.67 to
        1.5. Offset and mirror error stay stretch rows.
      - Pending with ``lapwing:primitive:matched_pair`` and ``lapwing:primitive:current_mirror``.
+   * - 28
+     - high
+     - The smallest-area rule chose the starting point on both kits. On SKY130 that cell leaks 3.92 pA
+       at tt and 9.7 nA at fs hot, while Pareto trial 305 (PD 0.92/0.17, PU 0.42/0.30, PG 0.44/0.175)
+       leaks 0.077 pA and 133 pA for a bounding box of 12.26 um2 against 11.39.
+     - The chosen point is the least standby leakage among the members whose worst-corner figures and
+       bounding box clear their limits by 20%, ties broken by area and then by the sizes.
+     - ``lapwing/sizing/choose.py`` with ``tests/test_choose.py``, both committed before the fault runs.
+       ``python3 -m lapwing.sizing choose`` picked SKY130 trial 305 and SG13G2 trial 0 from the
+       committed sets. ``signoff run`` at commit 33af0d3 passes every binding row of ``lw_bitcell`` on
+       both kits, with a worst SKY130 leakage sample of 0.307 pA, 110.1 and 171.6 pA at ff hot and fs
+       hot, and 178.7 mV of retention SNM at its worst corner.
+   * - 29
+     - high
+     - Every DNM transient ran at least 10 us, and the low-leakage cell settles from its saddle far
+       more slowly. Runs ended with neither state held, and the 10 us runs read the triangular and
+       exponential DNM high.
+     - Every transient runs the pulse plus 5 tn and at least 100 us.
+     - ``dnm_checks`` at 0 on both kits in the run at commit 33af0d3, and
+       ``test_search_decides_every_amplitude_of_the_slowest_pareto_member`` in
+       ``tests/test_dnm_bench.py``, which searches SKY130 trial 285, the least-leakage member, as a
+       schematic. With the 10 us floor the same search gave 23 failed checks.
+   * - 34
+     - low
+     - The DNM search deck ran at ngspice's default ``reltol`` of 1e-3, and the SG13G2 critical
+       duration read 2% short.
+     - ``reltol=1e-5`` in the search deck.
+     - The bracket test in ``tests/test_dnm_second_sources.py``, which runs a rectangular pulse 1%
+       above and 1% below the critical duration at the search deck's tolerance and at 1e-7. With the
+       deck at 1e-3 it failed at the deck's own tolerance. The extracted SG13G2 cell's critical
+       duration at the top amplitude is 365.6 ps in the run at commit 33af0d3.

@@ -316,9 +316,11 @@ def document(runs, tree, folder):
         "Each amplitude's bracket runs from 1 ps to 10 us. Both ends are simulated first, and a bracket that does "
         "not flip at 10 us, or flips at 1 ps, is recorded and gives no figure. Otherwise 14 bisections on a "
         "logarithmic scale narrow it to a ratio of 1.001. Every transient runs for the pulse plus 5 tn and at "
-        "least 10 us, because at 0.6 V a cell left near its saddle point takes over a microsecond to settle, and "
-        "the pulse itself is sampled at a hundred points at least. The whole search runs in one ngspice control "
-        "script, so the models load once.")
+        f"least {dnm.SHORTEST_RUN * 1e6:g} us, because at 0.6 V a cell left near its saddle point settles in a "
+        "time set by its leakage-level currents, tens of microseconds for a low-leakage cell. The pulse itself "
+        "is sampled at a hundred points at least, and the solver runs at reltol 1e-5, since the default 1e-3 "
+        "moves the critical duration by about 2%. The whole search runs in one ngspice control script, so the "
+        "models load once.")
     lines += paragraph(
         "The same run counts its failed checks. Amplitudes at 0.5 and 0.95 times the hold SNM must hold the cell "
         "through a 10 us pulse, the critical duration must fall as the amplitude rises, the rectangular energy "

@@ -33,12 +33,16 @@ study generates (W/L in um).
 
 | device | SKY130 | SG13G2 |
 |---|---|---|
-| PD | 0.84/0.15 | 0.30/0.13 |
-| PU | 0.42/0.15 | 0.15/0.13 |
-| PG | 0.42/0.15 | 0.15/0.13 |
+| PD | 0.92/0.17 | 0.30/0.13 |
+| PU | 0.42/0.30 | 0.15/0.13 |
+| PG | 0.44/0.175 | 0.15/0.13 |
+| pitch | 1.82 um by 4.18 um | 2.20 um by 3.525 um |
+| bounding box | 12.26 um2 | 12.20 um2 |
 
-On both kits the study chose its first candidate, the plan's starting point, because no smaller cell exists
-in its ranges and that one clears every limit by 20%. `doc/sizing.rst` gives both Pareto sets.
+The chosen point is the Pareto member with the least standby leakage among those that clear every limit and
+the area row by 20%. On SKY130 that is trial 305, whose longer devices leak 0.077 pA at 0.6 V, tt, in the
+study, where the starting point leaks 3.92 pA. On SG13G2 the starting point already leaks least.
+`doc/sizing.rst` gives both Pareto sets.
 
 ## Sizing
 
@@ -47,7 +51,9 @@ kits at once; the run that wrote the committed modules took 39 minutes on 7 core
 and generation count, sizes PD, PU and PG on the kit's grid. It trades standby leakage at 0.6 V and the drawn
 cell area against the worst-corner hold SNM, read SNM and write margin, with every static row of the
 specification as a constraint. Each module lists the Pareto set, with the read SNM of every point with PD
-halved, and the chosen point, the smallest cell whose worst-corner figures clear their limits by 20%.
+halved, and the chosen point, the least standby leakage among the cells whose worst-corner figures and
+bounding box clear their limits by 20%. `python3 -m lapwing.sizing choose KIT` applies that rule to a
+committed module's Pareto set and rewrites the module, as it did for both committed modules.
 `make sizing-short` runs a short form of the study (8 candidates, 2 generations) twice under `build/` and fails
 unless both runs write the same modules, and CI runs it. `make report-sizing` writes `doc/sizing.rst` from the
 two modules and the last signoff runs.
