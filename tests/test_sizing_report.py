@@ -532,3 +532,17 @@ def test_a_module_picked_again_by_another_command_fails(project, line, words):
     git(project, "commit", "-q", "-am", "picked again")
     with pytest.raises(ReportError, match=words):
         generate(project)
+
+
+@pytest.mark.parametrize("edited, changed", [("doc/dnm.rst", False), ("doc/stability_ihp/hold.png", False),
+                                             ("doc/bitcell.rst", True)])
+def test_only_a_change_outside_the_reports_marks_the_tree(project, edited, changed):
+    for name in ("doc/dnm.rst", "doc/stability_ihp/hold.png", "doc/bitcell.rst"):
+        (project / name).parent.mkdir(parents=True, exist_ok=True)
+        (project / name).write_text("first\n")
+    git(project, "add", "-A")
+    git(project, "commit", "-q", "-m", "other documents")
+    (project / edited).write_text("second\n")
+    sizing.generate(signoff(project), project / "doc", project)
+    flat = " ".join((project / "doc" / "sizing.rst").read_text().split())
+    assert ("with uncommitted changes" in flat) is changed

@@ -356,8 +356,9 @@ def generate(signoff, output, project=None):
     target = output / "dnm.rst"
     plots = {f"{run.kit.short_name}_{quantity}.png": plot(run, quantity)
              for run in runs for quantity in ("duration", "energy")}
-    # the stability reports too, which make report writes just before this one
+    # the stability reports too, which make report writes just before this one, and the sizing report
     reports = [output / f"stability_{kit.short_name}{suffix}" for kit in kits.known() for suffix in (".rst", "")]
+    reports += [output / "sizing.rst", output / "sizing"]
     tree = work_tree(project, [target, folder, *reports])
     text = document(runs, tree, "dnm")
 

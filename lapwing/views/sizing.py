@@ -792,7 +792,10 @@ def generate(signoff, output, project=None, modules=None, runs=None, notes=None)
 
     target = output / "sizing.rst"
     folder = output / "sizing"
-    tree = work_tree(project, [target, folder])
+    # the stability and DNM reports too, which make report writes from the same runs
+    reports = [output / f"stability_{kit.short_name}{suffix}" for kit in known for suffix in (".rst", "")]
+    reports += [output / "dnm.rst", output / "dnm"]
+    tree = work_tree(project, [target, folder, *reports])
     text = document(parts, tree, folder, shown_path(notes, project))
 
     folder.mkdir(parents=True, exist_ok=True)

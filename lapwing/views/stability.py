@@ -624,7 +624,7 @@ def generate(kit_name, run, output, project=None):
     plots = draw(run, rows)
     # every kit's report and the DNM report, so that writing one never marks the tree changed for the next
     reports = [output / f"stability_{other.short_name}{suffix}" for other in kits.known() for suffix in (".rst", "")]
-    reports += [output / "dnm.rst", output / "dnm"]
+    reports += [output / "dnm.rst", output / "dnm", output / "sizing.rst", output / "sizing"]
     tree = work_tree(project, reports)
     text = document(kit, settings, report, netlists.pop(), tree, rows, plots, folder)
 
