@@ -220,10 +220,12 @@ Three settings of the search matter more than they seem. At 0.6 V a cell left cl
 point settles on either side in a time set by its leakage-level currents, so every transient runs
 the pulse plus 5 tn and at least 100 us. With 20 ns as the shortest run, near-critical pulses of the
 first cell ended with neither state held, and at 10 us the least-leakage SKY130 Pareto member (trial
-285) still gave 23 failed checks and no rectangular or triangular DNM on its schematic, which
-``tests/test_dnm_bench.py`` now searches with every amplitude decided. The search deck sets
-``reltol=1e-5``, since at ngspice's default of 1e-3 a rectangular pulse 1% longer or shorter than the
-critical duration that the search found no longer flips or holds the SKY130 schematic as it should. And the step size decides the critical
+285) still gave 23 failed checks and no rectangular or triangular DNM on its schematic, in a probe of
+the bench at commit 4342a5b. ``tests/test_dnm_bench.py`` now searches that member with every
+amplitude decided. The search deck sets ``reltol=1e-5``, since in a probe of the tests at commit
+dd31765 with the deck set back to ngspice's default of 1e-3, a rectangular pulse 1% longer or shorter
+than the critical duration that the search found no longer flipped or held the SKY130 schematic as it
+should. And the step size decides the critical
 duration: in a probe on the extracted SKY130 cell at the top rectangular amplitude, a maximum step of
 10 ns gave 34.2 ns, while a step of 0.1 ns gave 38.0 ns. A short maximum step over the whole run
 would take millions of steps, so a dummy source puts a hundred time points across each pulse

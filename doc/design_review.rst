@@ -300,13 +300,15 @@ hold against the plan as written.
      - ``dnm_checks`` at 0 on both kits in the run at commit 33af0d3, and
        ``test_search_decides_every_amplitude_of_the_slowest_pareto_member`` in
        ``tests/test_dnm_bench.py``, which searches SKY130 trial 285, the least-leakage member, as a
-       schematic. With the 10 us floor the same search gave 23 failed checks.
+       schematic. With the 10 us floor the same search gave 23 failed checks in a probe of the bench at
+       commit 4342a5b.
    * - 34
      - low
      - The DNM search deck ran at ngspice's default ``reltol`` of 1e-3, and the SG13G2 critical
        duration read 2% short.
      - ``reltol=1e-5`` in the search deck.
      - The bracket test in ``tests/test_dnm_second_sources.py``, which runs a rectangular pulse 1%
-       above and 1% below the critical duration at the search deck's tolerance and at 1e-7. With the
-       deck at 1e-3 it failed at the deck's own tolerance. The extracted SG13G2 cell's critical
+       above and 1% below the critical duration at the search deck's tolerance and at 1e-7. In a probe
+       of the tests at commit dd31765 with the deck set back to 1e-3, it failed at the deck's own
+       tolerance. The extracted SG13G2 cell's critical
        duration at the top amplitude is 365.6 ps in the run at commit 33af0d3.

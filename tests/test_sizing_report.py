@@ -525,7 +525,7 @@ def test_a_module_picked_again_names_the_command(project):
 @pytest.mark.parametrize("line, words", [
     ("# The chosen point was then picked again from this Pareto set by `python3 -m lapwing.sizing choose "
      "ihp-sg13g2`.", "picked by `python3 -m lapwing.sizing choose ihp-sg13g2`, not by"),
-    ("# The chosen point was picked by hand.", "does not name the command that picked the chosen point"),
+    ("# The chosen point was set without the rule.", "does not name the command that picked the chosen point"),
 ])
 def test_a_module_picked_again_by_another_command_fails(project, line, words):
     edit_module(project, "sky130", "do not edit.\n", f"do not edit.\n{line}\n")

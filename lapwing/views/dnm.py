@@ -22,7 +22,7 @@ from lapwing import kits
 from lapwing.measure import MeasureError, dnm
 from lapwing.views.stability import (AGREEMENT_MV, DPI, KIT_TITLES, NETLISTS, ReportError, check_inputs, collect,
                                      configuration, figure_block, folder_name, heading, number, paragraph, png,
-                                     read_report, read_values, table, work_tree)
+                                     read_report, read_values, report_outputs, table, work_tree)
 
 ROWS = {pulse.name: f"dnm_{pulse.name}" for pulse in dnm.SHAPES}
 CHECK_ROW = "dnm_checks"
@@ -356,10 +356,7 @@ def generate(signoff, output, project=None):
     target = output / "dnm.rst"
     plots = {f"{run.kit.short_name}_{quantity}.png": plot(run, quantity)
              for run in runs for quantity in ("duration", "energy")}
-    # the stability reports too, which make report writes just before this one, and the sizing report
-    reports = [output / f"stability_{kit.short_name}{suffix}" for kit in kits.known() for suffix in (".rst", "")]
-    reports += [output / "sizing.rst", output / "sizing"]
-    tree = work_tree(project, [target, folder, *reports])
+    tree = work_tree(project, report_outputs(output))
     text = document(runs, tree, "dnm")
 
     folder.mkdir(parents=True, exist_ok=True)

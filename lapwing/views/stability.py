@@ -462,6 +462,14 @@ def figure_block(path, alternative, caption):
         f"   {line}" if line else "" for line in paragraph(caption)]
 
 
+def report_outputs(output):
+    """Every file and folder that the generated reports write into output. Each report leaves all of
+    them out of its check for uncommitted changes, so that writing one never marks the tree changed for
+    the next."""
+    paths = [output / f"stability_{kit.short_name}{suffix}" for kit in kits.known() for suffix in (".rst", "")]
+    return paths + [output / name for name in ("dnm.rst", "dnm", "sizing.rst", "sizing")]
+
+
 def work_tree(project, outputs):
     """The short commit of the work tree, and whether it holds uncommitted changes.
 
@@ -622,10 +630,7 @@ def generate(kit_name, run, output, project=None):
     folder = output / f"stability_{kit.short_name}"
     target = output / f"stability_{kit.short_name}.rst"
     plots = draw(run, rows)
-    # every kit's report and the DNM report, so that writing one never marks the tree changed for the next
-    reports = [output / f"stability_{other.short_name}{suffix}" for other in kits.known() for suffix in (".rst", "")]
-    reports += [output / "dnm.rst", output / "dnm", output / "sizing.rst", output / "sizing"]
-    tree = work_tree(project, reports)
+    tree = work_tree(project, report_outputs(output))
     text = document(kit, settings, report, netlists.pop(), tree, rows, plots, folder)
 
     folder.mkdir(parents=True, exist_ok=True)
