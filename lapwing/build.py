@@ -4,10 +4,12 @@ import argparse
 from pathlib import Path
 
 from lapwing import kits
+from lapwing.cells import analog
 from lapwing.cells.bitcell import bitcell
 from lapwing.netlist import schematic
 
-CELLS = {"lw_bitcell": bitcell}
+CELLS = {"lw_bitcell": bitcell,
+         **{name: (lambda kit, name=name: analog.cell(kit, name)) for name in analog.INSTANCES}}
 
 
 def build(kit_name, root, cells=None):

@@ -73,6 +73,7 @@ RULES = {
     "psd_space": 0.31,
     "ptap_ndiff_space": 0.21,
     "ntap_pdiff_space": 0.21,
+    "ptap_nwell_space": 0.24,
     "pimplant_ntap_space": 0.03,
 }
 

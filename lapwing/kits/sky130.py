@@ -77,6 +77,7 @@ RULES = {
     "npc_space": 0.27,
     "ptap_ndiff_space": 0.27,
     "ntap_pdiff_space": 0.27,
+    "ptap_nwell_space": 0.13,
     # the n tap's nsdm reach below its diffusion, which no psdm may overlap
     "pimplant_ntap_space": 0.125,
 }

@@ -18,8 +18,12 @@ def environment():
 def schematic(kit_name, cell, sizes=None, name=None):
     """A cell's schematic at the chosen sizes or at the given ones, as a subcircuit named after the
     cell or given its own name."""
+    from lapwing.cells import analog
+
     kit = kits.get(kit_name)
     template = environment().get_template(f"{cell}.spice.j2")
+    if cell in analog.INSTANCES:
+        return template.render(kit=kit, device=kit.device, name=name or cell, **analog.parameters(kit, cell))
     return template.render(kit=kit, device=kit.device, size=sizes or sizing.chosen(kit), name=name or cell)
 
 
