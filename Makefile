@@ -8,7 +8,7 @@ KITS := sky130 ihp-sg13g2
 CONFIGURATIONS := signoff/lapwing_sky130.toml signoff/lapwing_ihp.toml
 SOURCES := $(shell find lapwing -name '*.py' -o -name '*.j2')
 
-.PHONY: all venv layouts test rules signoff report bench-sizing sizing sizing-short report-sizing clean
+.PHONY: all venv layouts test rules signoff report pictures bench-sizing sizing sizing-short report-sizing clean
 
 all: layouts
 
@@ -53,6 +53,13 @@ report: | $(VENV)/.installed
 	$(PYTHON) -m lapwing.views.stability sky130 build/signoff/lapwing_sky130 doc
 	$(PYTHON) -m lapwing.views.stability ihp-sg13g2 build/signoff/lapwing_ihp doc
 	$(PYTHON) -m lapwing.views.dnm build/signoff doc
+
+# pictures of the analog primitives for doc/primitives.rst
+PRIMITIVES := lw_pair_n lw_xpair_n lw_mirror_p4 lw_mirror_n1
+
+pictures: layouts
+	$(PYTHON) -m lapwing.views.pictures sky130 doc/primitives $(PRIMITIVES:%=build/gds/sky130/%.gds)
+	$(PYTHON) -m lapwing.views.pictures ihp-sg13g2 doc/primitives $(PRIMITIVES:%=build/gds/ihp-sg13g2/%.gds)
 
 # sizing study, regenerating lapwing/sizing/points_*.py; make -j2 sizing runs both kits at once
 STUDY := --seed 1 --population 40 --generations 20

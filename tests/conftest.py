@@ -34,11 +34,11 @@ def require_ngspice():
         pytest.fail(f"{models} is missing")
 
 
-def run_ngspice(folder, deck, files=()):
+def run_ngspice(folder, deck, files=(), kit=SKY130):
     """Run deck (a file name in folder) in batch mode there; returns the log."""
     require_ngspice()
     folder = Path(folder)
-    (folder / ".spiceinit").write_text("\n".join(sim.COMMON_STARTUP + SKY130.startup()) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(sim.COMMON_STARTUP + kit.startup()) + "\n")
     for name, text in dict(files).items():
         (folder / name).write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), HOME=str(folder))
@@ -74,7 +74,7 @@ def lobes(folder, vdd, bench="hold"):
     return butterfly(*butterfly_curves(folder, bench), vdd)
 
 
-def run_post(script, folder, vdd, **changes):
+def run_post(script, folder, vdd, arguments=(), **changes):
     """A bench's post script, started as signoff starts it: the system python3 from the project root."""
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
     for name, value in changes.items():
@@ -82,7 +82,8 @@ def run_post(script, folder, vdd, **changes):
             environment.pop(name, None)
         else:
             environment[name] = value
-    return subprocess.run(["python3", f"benches/{script}"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return subprocess.run(["python3", f"benches/{script}", *arguments], cwd=ROOT, env=environment, capture_output=True,
+                          text=True)
 
 
 def printed(text):

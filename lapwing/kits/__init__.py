@@ -12,6 +12,18 @@ class KitError(RuntimeError):
 
 
 @dataclass(frozen=True)
+class Mismatch:
+    """The threshold mismatch of one device kind as the kit's models draw it: a coefficient in V um over
+    the root of the finger's area in um2, times the kit's geometry factor, the product of the terms
+    (a / l + b), (a / w + b) and (a / (w l) + b) with w and l in um. A term of (0, 1) is absent."""
+    parameter: str
+    coefficient: float
+    length_term: tuple = (0.0, 1.0)
+    width_term: tuple = (0.0, 1.0)
+    area_term: tuple = (0.0, 1.0)
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     short_name: str
@@ -30,6 +42,7 @@ class Kit:
     model_lines: Callable
     startup_lines: Callable
     skews: dict = field(default_factory=dict)
+    mismatch: dict = field(default_factory=dict)
 
     def nm(self, rule):
         """A rule value in database units (1 nm)."""

@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from . import Kit, KitError
+from . import Kit, KitError, Mismatch
 
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
@@ -78,6 +78,13 @@ RULES = {
 }
 
 
+# Threshold mismatch of one finger, from the delvto_mm parameters in sg13g2_moslv_mismatch.lib
+MISMATCH = {
+    "n": Mismatch("sg13g2_lv_nmos_delvto_mm", 0.0039),
+    "p": Mismatch("sg13g2_lv_pmos_delvto_mm", 0.0022),
+}
+
+
 def model_lines(root, process):
     path = root / MODELS
     try:
@@ -131,4 +138,5 @@ KIT = Kit(
     model_lines=model_lines,
     startup_lines=startup_lines,
     skews={"sf": "slow N, fast P", "fs": "fast N, slow P"},
+    mismatch=MISMATCH,
 )

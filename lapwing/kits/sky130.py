@@ -2,7 +2,7 @@
 
 import re
 
-from . import Kit, KitError
+from . import Kit, KitError, Mismatch
 
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -83,6 +83,16 @@ RULES = {
 }
 
 
+# Threshold mismatch of one finger, from sw_mm_vth0 in continuous/models_global.spice. The nfet_01v8
+# subcircuit multiplies its whole threshold shift, mismatch included, by its geometry factor. The
+# pfet_01v8 one adds its mismatch term outside that factor.
+MISMATCH = {
+    "n": Mismatch("sw_mm_vth0_sky130_fd_pr__nfet_01v8", 3.356e-3, length_term=(0.008 * 8, 0.992),
+                  width_term=(0.035 * 7, 0.965), area_term=(0.001 * 56, 0.999)),
+    "p": Mismatch("sw_mm_vth0_sky130_fd_pr__pfet_01v8", 5.856e-3),
+}
+
+
 def section(path, name):
     """The cards of one section of a model library, with whole paths and its calls to other sections
     written out. A .lib card naming the section loads in about 4 s here, against 0.2 s for its cards."""
@@ -136,4 +146,5 @@ KIT = Kit(
     model_lines=model_lines,
     startup_lines=startup_lines,
     skews={"sf": "fast N, slow P", "fs": "slow N, fast P"},
+    mismatch=MISMATCH,
 )

@@ -4,7 +4,9 @@ lapwing-cells is a Python library of layout primitives for low-leakage SRAM, and
 it, on SKY130 (nfet_01v8 and pfet_01v8 at 1.8 V) and IHP SG13G2 (sg13_lv_nmos and sg13_lv_pmos at 1.2 V). One
 source draws, netlists and simulates every block on both kits. So far the library holds the 6T bitcell
 `lw_bitcell` on both kits with its schematic, the `hold` and `readwrite` benches, the static stability reports,
-the `dnm` bench with its report of the cell's dynamic noise margin in retention, the SKY130 device drawer, the adapter for the SG13G2 PCells, our own checks of two SG13G2 layout rules, and
+the `dnm` bench with its report of the cell's dynamic noise margin in retention, the SKY130 device drawer, the adapter for the SG13G2 PCells, our own checks of two SG13G2 layout rules,
+the analog primitives (matched and cross-coupled pairs, current mirrors, tap and guard rings) with four
+signed-off instances and their offset and mirror benches (`doc/primitives.rst`), and
 the NSGA-II sizing study that chose the cell's device sizes on each kit, with the evaluator that simulates
 a population of sizings at every corner.
 Everything else in the plan is listed as open in `signoff/pending`.
@@ -74,7 +76,8 @@ and `build/spice/<kit>/<cell>.spice`.
 `make test` runs the tests and `make rules` our own SG13G2 rule checks on every SG13G2 layout
 (`doc/rules.rst`). `make signoff` then runs `signoff run` on both configurations, `make report` writes the
 stability and DNM reports from those runs, and `.ci/run` does all of this but the reports as CI does, with the Debian
-packages that it needs. `make bench-sizing` times the sizing evaluator (`doc/performance.rst`) and is not part
+packages that it needs. `make pictures` renders the primitives' layouts into `doc/primitives/`.
+`make bench-sizing` times the sizing evaluator (`doc/performance.rst`) and is not part
 of CI.
 
 ## Tools
@@ -94,12 +97,13 @@ fault of the plan that is not built yet, so no release is cut while it holds a r
 |---|---|
 | `lapwing/kits/` | the `Kit` class, `sky130.py` and `ihp.py`: layers, rule values, device names |
 | `lapwing/devices/` | the SKY130 MOS drawer, the SG13G2 PCell adapter, and each kit's contacts and taps |
-| `lapwing/cells/` | `bitcell.py` |
+| `lapwing/primitives/` | the matched and cross-coupled pairs, the current mirror, their shared row of fingers and its orders, and the tap and guard rings |
+| `lapwing/cells/` | `bitcell.py`, and `analog.py` with the signed-off instances of the primitives inside their rings |
 | `lapwing/netlist/` | Jinja2 templates of the schematics and bench decks, their renderer, and the opening of a cell's storage loop |
 | `lapwing/measure/` | butterfly SNM, write trip, standby leakage and the DNM search's tables from the benches' exported data, and the worst-corner picker |
 | `lapwing/sim/` | batch ngspice runs, one process per deck, each in its own run folder |
 | `lapwing/sizing/` | the generated sizing modules of each kit, the sizing study, its chosen-point rule, and the evaluator of a population of sizings |
-| `lapwing/views/` | the generators of the stability, DNM and sizing reports |
+| `lapwing/views/` | the generators of the stability, DNM and sizing reports, and of the layout pictures |
 | `benches/` | the ngspice decks that signoff runs, with their post scripts, and the `dnm` command |
 | `benchmarks/` | timing of the sizing evaluator, run by `make bench-sizing` |
 | `rules/` | our own KLayout checks of the SG13G2 rules LU.b and wide-metal spacing |
