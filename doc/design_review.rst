@@ -278,7 +278,9 @@ hold against the plan as written.
      - The primitives' comparison with Pelgrom's law sat in a stretch bench, so it could never fail.
      - The matched pair's measured offset over its Pelgrom estimate is a binding project row, 0.67 to
        1.5. Offset and mirror error stay stretch rows.
-     - Pending with ``lapwing:primitive:matched_pair`` and ``lapwing:primitive:current_mirror``.
+     - The row ``pair_offset_pelgrom`` in both configurations, at 0.994 on SKY130 and 0.747 on SG13G2
+       in ``signoff run`` at commit 287f4ba. The planted fault ``pelgrom_fingers``, an estimate that
+       does not average the fingers, makes it read 0.497 and 0.373 and fail.
    * - 28
      - high
      - The smallest-area rule chose the starting point on both kits. On SKY130 that cell leaks 3.92 pA

@@ -111,3 +111,20 @@ def run_seevinck(folder, netlist, section="tt", temperature=27, word_line=0):
     values = printed(log)
     assert len(values) == 4, log
     return values
+
+
+def off_the_grid(drawing):
+    """Every shape of a drawing with an edge off the kit's grid."""
+    kit = drawing.kit
+    grid = round(kit.grid * 1000)
+    ours = {drawing.layer(name) for name in kit.layers}
+    found = []
+    for index in drawing.layout.layer_indexes():
+        for shape in drawing.cell.shapes(index).each():
+            # the SG13G2 PCells name each device with a text at its gate, which no rule reads
+            if shape.is_text() and index not in ours:
+                continue
+            box = shape.bbox()
+            if any(value % grid for value in (box.left, box.bottom, box.right, box.top)):
+                found.append(shape)
+    return found

@@ -4,6 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import off_the_grid
 from lapwing.cells import bitcell as generator
 from lapwing.cells.bitcell import bitcell
 from lapwing import kits
@@ -58,16 +59,8 @@ def test_schematic_has_six_plain_devices_at_the_chosen_sizes(name):
 def test_every_shape_is_on_the_grid(name, grown):
     kit = kits.get(name)
     drawing, pitch = bitcell(kit, GROWN[name] if grown else None)
-    grid = round(kit.grid * 1000)
-    ours = {drawing.layer(name) for name in kit.layers}
-    for index in drawing.layout.layer_indexes():
-        for shape in drawing.cell.shapes(index).each():
-            # the SG13G2 PCells name each device with a text at its gate, which no rule reads
-            if shape.is_text() and index not in ours:
-                continue
-            box = shape.bbox()
-            assert all(value % grid == 0 for value in (box.left, box.bottom, box.right, box.top)), shape
-    assert pitch["width"] % (2 * grid) == 0
+    assert off_the_grid(drawing) == []
+    assert pitch["width"] % (2 * round(kit.grid * 1000)) == 0
 
 
 @pytest.mark.parametrize("name", KITS)

@@ -4,6 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import off_the_grid
 from lapwing import kits
 from lapwing.cells import analog
 from lapwing.devices import DeviceSizeError
@@ -146,15 +147,7 @@ def test_cells_are_flat_on_the_grid_from_the_origin(name, cell):
     assert drawing.cell.child_cells() == 0
     box = drawing.cell.bbox()
     assert (box.left, box.bottom, box.width(), box.height()) == (0, 0, pitch["width"], pitch["height"])
-    grid = round(kit.grid * 1000)
-    ours = {drawing.layer(layer) for layer in kit.layers}
-    for index in drawing.layout.layer_indexes():
-        for shape in drawing.cell.shapes(index).each():
-            # the SG13G2 PCells name each device with a text at its gate, which no rule reads
-            if shape.is_text() and index not in ours:
-                continue
-            edges = shape.bbox()
-            assert all(value % grid == 0 for value in (edges.left, edges.bottom, edges.right, edges.top)), shape
+    assert off_the_grid(drawing) == []
 
 
 @pytest.mark.parametrize("name", KITS)
