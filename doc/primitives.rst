@@ -227,8 +227,8 @@ the offset near 10 mV. Pelgrom's estimate from the kit's own coefficients
 0.5/0.15 um, four fingers a side. At the kit's smallest finger the same pair would give 39.2 mV on
 SKY130 and 19.7 mV on SG13G2. The larger fingers cost little area, because the tracks and the ring
 take most of the cell. Drawn at the smallest finger, ``lw_pair_n`` measures 34.13 um2 on SKY130 and
-55.53 um2 on SG13G2, against the 37.73 and 56.52 um2 of the signed-off cells, 11% and 2% more. A probe
-drew all four instances at each kit's smallest finger, and the pairs with 2 and 6 fingers a side and
+55.53 um2 on SG13G2, against the 37.73 and 56.52 um2 of the signed-off cells, 11% and 2% more, as the
+generator at commit 3d15207 drew it. A probe of that commit drew all four instances at each kit's smallest finger, and the pairs with 2 and 6 fingers a side and
 the mirrors of 4:4 and 2:6, and signoff found them clean in drc and lvs on both kits.
 
 Characterisation
@@ -344,12 +344,14 @@ current-factor terms, which add about 2% on SG13G2 at this bias and are not draw
      - 2.55
      - 2.92
 
-The n-channel mirror first had 1.0/1.0 um fingers on both kits. On SG13G2 it read +10.6% at tt
-(``signoff sim`` on the schematic), because at 2.5 uA a finger the device sits in weak inversion at
+The n-channel mirror first had 1.0/1.0 um fingers on both kits. In ``signoff run`` on a working
+tree of commit 3d15207 with the mirror benches added, it read +10.65% at tt on SG13G2, because at 2.5 uA a finger the device sits in weak inversion at
 0.37 V, where the drain's pull on the barrier makes the output current rise by about 48% a volt, and
 the output stands 0.23 V above the reference. Longer, narrower fingers run at a higher overdrive with
-less of that pull. At 0.3/2.0 um the error is +0.86% and its sigma 2.9%. On SKY130 we took 1.0/2.0 um,
-which reads +0.76% against +1.78% at 1.0/1.0 um, with a sigma of 2.6% against 6.6%.
+less of that pull. At 0.3/2.0 um the error is +0.86% and its sigma 2.9% in the run at commit 287f4ba,
+against a sigma of 5.7% at 1.0/1.0 um in the earlier run. On SKY130 we took 1.0/2.0 um, which reads
++0.76% at commit 287f4ba against +1.78% at 1.0/1.0 um in the earlier run, with a sigma of 2.6% against
+6.6%.
 
 Second sources
 --------------
@@ -369,7 +371,7 @@ The tests compare each kind of figure with a second source, on the schematic, wi
      - one finger's gate moved by 10 mV either way, half the difference of the two offsets
      - within 0.5% of 2.5 mV
    * - Pelgrom's estimate
-     - the formula worked by hand in the test, with the kit's numbers
+     - the formula written out in the test with the kit's numbers
      - exact
    * - mirror ratio error
      - one unit finger at the reference's bias and at half the supply

@@ -25,6 +25,6 @@ def test_picture_keeps_the_cell_shape(tmp_path, name):
 
 
 def test_missing_layout_fails(tmp_path):
-    with pytest.raises(Exception):
+    with pytest.raises(RuntimeError, match="Unable to open file"):
         render(kits.get("sky130"), tmp_path / "none.gds", tmp_path / "none.png")
     assert not (tmp_path / "none.png").exists()

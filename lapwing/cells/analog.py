@@ -11,8 +11,7 @@ import klayout.db as db
 
 from lapwing.cells.analog_sizes import SIZES
 from lapwing.layout import Drawing, Part
-from lapwing.primitives import cross_coupled_pair, current_mirror, guard_ring, matched_pair, tap_ring
-from lapwing.primitives.arrangement import SOURCE, columns, common_centroid, interdigitated
+from lapwing.primitives import cross_coupled_pair, current_mirror, guard_ring, matched_pair, mirror, pairs, tap_ring
 from lapwing.primitives.fingers import RAILS
 
 PAIR_FINGERS = 4
@@ -25,14 +24,18 @@ class Instance:
     kind: str
     ports: tuple
     counts: dict
+    dummies: object
 
 
 INSTANCES = {
-    "lw_pair_n": Instance(matched_pair, "n", ("DA", "DB", "GA", "GB", "S", "VSS"), {"fingers": PAIR_FINGERS}),
-    "lw_xpair_n": Instance(cross_coupled_pair, "n", ("DA", "DB", "S", "VSS"), {"fingers": PAIR_FINGERS}),
+    "lw_pair_n": Instance(matched_pair, "n", ("DA", "DB", "GA", "GB", "S", "VSS"), {"fingers": PAIR_FINGERS},
+                          pairs.dummy_nets),
+    "lw_xpair_n": Instance(cross_coupled_pair, "n", ("DA", "DB", "S", "VSS"), {"fingers": PAIR_FINGERS},
+                           pairs.dummy_nets),
     "lw_mirror_p4": Instance(current_mirror, "p", ("REF", "OUT", "VDD", "VSS"),
-                             {"reference": MIRROR_REFERENCE, "ratio": 4}),
-    "lw_mirror_n1": Instance(current_mirror, "n", ("REF", "OUT", "VSS"), {"reference": MIRROR_REFERENCE, "ratio": 1}),
+                             {"reference": MIRROR_REFERENCE, "ratio": 4}, mirror.dummy_nets),
+    "lw_mirror_n1": Instance(current_mirror, "n", ("REF", "OUT", "VSS"),
+                             {"reference": MIRROR_REFERENCE, "ratio": 1}, mirror.dummy_nets),
 }
 
 
@@ -41,14 +44,8 @@ def parameters(kit, name):
     diffusion, which is the column beside it."""
     instance = INSTANCES[name]
     width, length = SIZES[kit.name][name]
-    if instance.primitive is current_mirror:
-        order = interdigitated(instance.counts["reference"], instance.counts["ratio"])
-        drains, source = {"R": "REF", "O": "OUT"}, RAILS[instance.kind]
-    else:
-        order = common_centroid(instance.counts["fingers"])
-        drains, source = {"A": "DA", "B": "DB"}, "S"
-    nets = [source if net == SOURCE else net for net in columns(order, drains)]
-    return dict(instance.counts, width=width, length=length, dummies=[nets[0], nets[-1]])
+    dummies = list(instance.dummies(instance.kind, **instance.counts))
+    return dict(instance.counts, width=width, length=length, dummies=dummies)
 
 
 def cell(kit, name):

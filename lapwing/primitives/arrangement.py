@@ -82,7 +82,7 @@ def symmetric(counts):
     return half + middle + half[::-1]
 
 
-def columns(order, drains=None):
+def columns(order, drains=None, source=SOURCE):
     """The nets of the len(order) + 1 columns of a row, given each finger's device. Columns between unlike
     devices are the source, and the rest alternate; drains names each device's drain net."""
     if not order:
@@ -96,7 +96,7 @@ def columns(order, drains=None):
     nets = []
     for index in range(len(order) + 1):
         if index % 2 == parity:
-            nets.append(SOURCE)
+            nets.append(source)
         else:
             device = order[index - 1] if index else order[0]
             nets.append(drains[device])

@@ -50,7 +50,7 @@ def row(drawing, kind, width, length, order, drains, gates, source):
     def up(value):
         return -(-value // grid) * grid
 
-    nets = [source if net == "S" else net for net in columns(order, drains)]
+    nets = columns(order, drains, source)
     devices = [None] + list(order) + [None]
     column_nets = [nets[0]] + nets + [nets[-1]]
     gate_nets = [tie] + [gates[device] for device in order] + [tie]

@@ -1,15 +1,18 @@
 """Matched and cross-coupled pairs of one device type in a common-centroid row."""
 
 from lapwing.layout import Drawing
-from .arrangement import common_centroid
+from .arrangement import columns, common_centroid
 from .fingers import row
+
+DRAINS = {"A": "DA", "B": "DB"}
+SOURCE = "S"
 
 
 def matched_pair(kit, kind, width, length, fingers, layout=None, name="matched_pair"):
     """Devices A and B with fingers each, sources joined on S, drains DA and DB, gates GA and GB."""
     order = common_centroid(fingers)
     drawing = Drawing(kit, name, layout)
-    placed = row(drawing, kind, width, length, order, {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, "S")
+    placed = row(drawing, kind, width, length, order, DRAINS, {"A": "GA", "B": "GB"}, SOURCE)
     return drawing, placed
 
 
@@ -17,5 +20,11 @@ def cross_coupled_pair(kit, kind, width, length, fingers, layout=None, name="cro
     """The matched pair with each gate on the other device's drain, as a latch."""
     order = common_centroid(fingers)
     drawing = Drawing(kit, name, layout)
-    placed = row(drawing, kind, width, length, order, {"A": "DA", "B": "DB"}, {"A": "DB", "B": "DA"}, "S")
+    placed = row(drawing, kind, width, length, order, DRAINS, {"A": "DB", "B": "DA"}, SOURCE)
     return drawing, placed
+
+
+def dummy_nets(kind, fingers):
+    """The nets of the two dummies' diffusion, the columns at the ends of either pair's row."""
+    nets = columns(common_centroid(fingers), DRAINS, SOURCE)
+    return nets[0], nets[-1]
