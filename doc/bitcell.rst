@@ -24,7 +24,10 @@ edge up it holds:
 * a substrate tap row centred on the bottom edge, under the VSS rail,
 * the two access devices, turned so that their gates form the word line, one straight poly line
   across the cell with a poly contact on each side edge, and their bitline contacts below it,
-* the n row with PDL and PDR, their sources towards the side edges and strapped down to VSS,
+* the word-line strap, a line of the rail layer from edge to edge just above the bitline contacts,
+  tied down to the poly at both side contacts,
+* the n row with PDL and PDR, their sources towards the side edges and tied down to VSS on the
+  bitline layer, which passes over the strap,
 * the gap, where two horizontal poly branches at different heights cross-couple the inverters
   (the branch of PDL's gate reaches QB, the branch of PDR's gate reaches Q),
 * the p row with PUL and PUR in the n-well, their sources strapped up to VDD,
@@ -49,6 +52,14 @@ rows do. A PCell's diffusion never merges with another device's, so on SG13G2 ea
 a diffusion space from the edge. The access device moves clear of the pull-down's gate only where
 that gate's end comes too close to it, which happens on SG13G2, whose gate ends reach 0.18 um past
 the diffusion against a diffusion space of 0.21 um.
+
+The word line crosses the cell in poly, about 500 ohm a cell on SKY130, so the rail layer carries it
+as a strap at the minimum width of that layer. The strap needs the rail layer clear at its height,
+so the pull-down sources reach VSS on the bitline layer instead, through a via stack at each end, and
+the bitline and source landings on the rail layer are drawn as square as their neighbours allow, which
+shortens them enough to leave room for the strap without moving any device. Magic's extraction with
+wire resistance merges each cell's strap into the WL node, with about 280 ohm of contact and poly to
+each access gate on SKY130.
 
 The tiling pitch is the cell's ``boundary`` box, and the bounding boxes below are the ``cell_area``
 figures of the signoff runs at commit 33af0d3 named under Results. The area figure is the bounding box
@@ -85,7 +96,7 @@ Ports
 Port       SKY130                            SG13G2                              Use
 =========  ================================  ==================================  ============================
 BL, BLB    met2, vertical                    Metal3, vertical                    bitlines
-WL         li1 pad on the word-line poly     Metal1 pad on the word-line poly    word line
+WL         met1 strap across the cell        Metal2 strap across the cell        word line
 Q, QB      li1                               Metal1                              storage nodes, for benches
 VDD        met1 rail on the top edge         Metal2 rail on the top edge         supply and n-well tie
 VSS        met1 rail on the bottom edge      Metal2 rail on the bottom edge      ground and substrate tie

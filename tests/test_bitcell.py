@@ -132,3 +132,46 @@ def test_wide_storage_straps_keep_the_wide_line_space(sizes, wide):
 def test_generator_names_no_kit():
     source = Path(generator.__file__).read_text()
     assert not re.search(r"sky130|ihp|sg13|\bli\b|met\d|metal\d", source, re.I)
+
+
+def rail_cut(kit):
+    return {"sky130": "mcon", "ihp-sg13g2": "via1"}[kit.name]
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_word_line_strap_spans_the_cell_on_the_rail_metal(name):
+    kit = kits.get(name)
+    drawing, info = bitcell(kit)
+    rail = kit.roles["rail"]
+    (label,) = [shape.text for shape in drawing.cell.shapes(drawing.layer(f"{rail}_label")).each()
+                if shape.text.string == "WL"]
+    metal = db.Region(drawing.cell.shapes(drawing.layer(rail))).merged()
+    (strap,) = [polygon for polygon in metal.each() if polygon.inside(db.Point(label.x, label.y))]
+    assert strap.bbox().left <= 0 and strap.bbox().right >= info["width"]
+    assert info["strap"][0] <= label.y <= info["strap"][1]
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_word_line_strap_meets_the_poly_at_both_contacts(name):
+    kit = kits.get(name)
+    drawing, info = bitcell(kit)
+    strap = db.Region(drawing.cell.shapes(drawing.layer(kit.roles["rail"]))).merged()
+    strap = db.Region([polygon for polygon in strap.each()
+                       if polygon.bbox().left <= 0 and polygon.bbox().right >= info["width"]])
+    cuts = db.Region(drawing.cell.shapes(drawing.layer(rail_cut(kit)))) & strap
+    poly = db.Region(drawing.cell.shapes(drawing.layer("poly")))
+    contacts = db.Region(drawing.cell.shapes(drawing.layer(kit.roles["contact"]))) & poly
+    for x in (0, info["width"]):
+        assert any(cut.bbox().left < x < cut.bbox().right for cut in cuts.each())
+        assert any(contact.bbox().left < x < contact.bbox().right for contact in contacts.each())
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_pull_down_sources_reach_vss_over_the_strap(name):
+    kit = kits.get(name)
+    drawing, info = bitcell(kit)
+    bitline = db.Region(drawing.cell.shapes(drawing.layer(kit.roles["bitline"]))).merged()
+    ties = [polygon.bbox() for polygon in bitline.each()
+            if polygon.bbox().bottom <= 0 and polygon.bbox().top < info["height"]]
+    assert len(ties) == 2
+    assert all(tie.top > info["strap"][1] for tie in ties)

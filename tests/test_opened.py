@@ -81,3 +81,13 @@ def test_a_device_between_storage_nodes_is_not_an_inverter_device():
     # A device from Q to QB with its gate on Q touches no rail, so it is not counted and the cell opens
     text = change(BASE, "Cw0 Q QB 3.4e-16", "X9 Q Q QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
     assert devices(opened(text))["X9"] == ("Q", "Q", "QB")
+
+
+def test_pieces_of_a_net_extracted_with_wire_resistance_count_as_that_net():
+    fixture = Path(__file__).resolve().parent / "fixtures" / "lw_bitcell_rc_sky130.spice"
+    text = opened(fixture.read_text())
+    found = devices(text)
+    assert found["X0"][1] == "GQB" and found["X4"][1] == "GQB"
+    assert found["X2"][1] == "GQ" and found["X5"][1] == "GQ"
+    assert found["X1"][1].startswith("WL__") and found["X3"][1].startswith("WL__")
+    assert "Rw3 WL WL__label4xt0 283.76" in text

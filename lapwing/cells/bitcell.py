@@ -7,6 +7,8 @@ two poly branches at different heights between the rows. A substrate tap along t
 tap along the top edge are centred on the boundary, so mirrored neighbours share them.
 """
 
+import math
+
 from lapwing import sizing
 from lapwing.devices import check_size
 from lapwing.layout import Drawing, moved, placement
@@ -168,7 +170,8 @@ def bitcell(kit, sizes=None, name="lw_bitcell"):
     # connect: gates and word line
     both("poly", gate_left, pull_down_y + pd_poly[3], gate_right, pull_up_y + pu_poly[1])
     drawing.box("poly", 0, wordline_bottom, width, wordline_top)
-    wordline_pads = [drawing.place(word_contact, x, access_y)["pad"][local] for x in (0, width)]
+    for x in (0, width):
+        drawing.place(word_contact, x, access_y)
 
     # connect: cross-coupling branches
     line = rule("poly_width") // 2
@@ -185,20 +188,57 @@ def bitcell(kit, sizes=None, name="lw_bitcell"):
     drawing.box(local, storage_left, row2_y + contact_local[1], cross_x, row2_y + contact_local[3])
     drawing.box(local, width - cross_x, row1_y + contact_local[1], width - storage_left, row1_y + contact_local[3])
 
+    # Landings on the rail metal as square as their neighbours allow, so that the word-line strap passes
+    # between the access devices' bitline landings and the pull-downs' source landings.
+    source_x = access_x + centre(pg_turned["source"][local])[0]
+    room = (min(width - 2 * source_x, 2 * source_x) - rule(f"{rail}_space")) // (2 * grid) * 2 * grid
+    square = -(-math.isqrt(round(kit.rules[f"{rail}_min_area"] * 1e6)) // (2 * grid)) * 2 * grid
+    narrow = {rail: min(square, room)}
+    wide = {rail: square}
+    to_rail_narrow = drawer.via_stack(drawing, local, across=narrow)
+    to_bitline_narrow = drawer.via_stack(drawing, rail, across=narrow)
+    to_rail_wide = drawer.via_stack(drawing, local, across=wide)
+    to_bitline_wide = drawer.via_stack(drawing, rail, across=wide)
+    tie_bitline = extent(to_bitline_wide, bitline)
+
     # connect: bitlines
     bitlines = {}
+    below_strap = [bottom_rail[3], extent(to_bitline_wide, rail)[3]]
     for name, device in (("BL", "PGL"), ("BLB", "PGR")):
         x, y = centre(devices[device]["source"][local])
-        drawing.place(to_rail, x, y)
-        drawing.place(to_bitline, x, y)
+        for part in (to_rail_narrow, to_bitline_narrow):
+            drawing.place(part, x, y)
+            below_strap.append(y + extent(part, rail)[3])
         bitlines[name] = drawing.box(bitline, x + bitline_landing[0], -rule(f"{bitline}_width") // 2,
                                      x + bitline_landing[2], height + rule(f"{bitline}_width") // 2)
 
-    # connect: sources to the rails
-    for device, rail_y in (("PDL", 0), ("PDR", 0), ("PUL", height), ("PUR", height)):
+    # connect: pull-down sources to VSS over the word-line strap, on the bitline metal
+    above_strap = []
+    for device in ("PDL", "PDR"):
+        x, y = centre(devices[device]["source"][local])
+        for part in (to_rail_wide, to_bitline_wide):
+            drawing.place(part, x, y)
+            above_strap.append(y + extent(part, rail)[1])
+        drawing.place(to_bitline_wide, x, 0)
+        drawing.box(bitline, x + tie_bitline[0], 0, x + tie_bitline[2], y)
+
+    # connect: pull-up sources to VDD
+    for device in ("PUL", "PUR"):
         x, y = centre(devices[device]["source"][local])
         drawing.place(to_rail, x, y)
-        drawing.box(rail, x + rail_landing[0], min(y, rail_y), x + rail_landing[2], max(y, rail_y))
+        drawing.box(rail, x + rail_landing[0], y, x + rail_landing[2], height)
+
+    # connect: word-line strap, tied to the poly at both contacts
+    strap_bottom = up(max(below_strap) + rule(f"{rail}_space"))
+    strap_top = strap_bottom + rule(f"{rail}_width")
+    if strap_top + rule(f"{rail}_space") > min(above_strap):
+        raise ValueError(f"{drawing.cell.name}: no room for the word-line strap between {strap_bottom} and "
+                         f"{min(above_strap) - rule(f'{rail}_space')} nm")
+    strap = drawing.box(rail, 0, strap_bottom, width, strap_top)
+    for x in (0, width):
+        drawing.place(to_rail_wide, x, access_y)
+        landing = moved(extent(to_rail_wide, rail), placement(x, access_y, 0, False))
+        drawing.box(rail, landing[0], min(landing[1], strap_bottom), landing[2], max(landing[3], strap_top))
 
     # well over the p row and the n tap
     top_well = top_tap.terminals["well"]["nwell"]
@@ -213,8 +253,10 @@ def bitcell(kit, sizes=None, name="lw_bitcell"):
         drawing.pin(name, rail, box)
     for name, box in storage.items():
         drawing.pin(name, local, box)
-    drawing.pin("WL", local, wordline_pads[0])
+    drawing.pin("WL", rail, strap)
 
     drawing.flatten()
     drawer.finish(drawing)
-    return drawing, {"width": width, "height": height}
+    return drawing, {"width": width, "height": height,
+                     "bitlines": {name: (box[0], box[2]) for name, box in bitlines.items()},
+                     "strap": (strap_bottom, strap_top)}

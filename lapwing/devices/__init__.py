@@ -41,10 +41,11 @@ def check_size(kit, width, length):
             raise DeviceSizeError(f"{kit.name} device {name} {value:g} um is off the {kit.grid:g} um grid")
 
 
-def stretched(drawing, layer, x, y, cut, side, end, min_area, vertical):
-    """A landing around a square cut centred on (x, y), lengthened on the grid until it meets the area rule."""
+def stretched(drawing, layer, x, y, cut, side, end, min_area, vertical, across=0):
+    """A landing around a square cut centred on (x, y), at least across wide, lengthened on the grid until it
+    meets the area rule."""
     grid = round(drawing.kit.grid * 1000)
-    across = cut + 2 * side
+    across = max(across, cut + 2 * side)
     along = cut + 2 * end
     while across * along < min_area * 1e6 - NOISE:
         along += 2 * grid

@@ -194,10 +194,11 @@ def gate_contact(drawing, joined=False):
     return Part(part.cell, {"pad": {"poly": poly, "metal1": metal}})
 
 
-def via_stack(drawing, lower):
-    """A via from a routing layer to the next one up, with both landings long in y, as a part."""
+def via_stack(drawing, lower, across=None):
+    """A via from a routing layer to the next one up, with both landings long in y, as a part. across may
+    give a landing its least width, by layer."""
     kit = drawing.kit
-    upper, cut_layer = {"metal1": ("metal2", "via1"), "metal2": ("metal3", "via2")}[lower]
+    upper, cut_layer = {"metal1": ("metal2", "via1"), "metal2": ("metal3", "via2"), "metal3": ("metal4", "via3")}[lower]
     part = drawing.child(f"lw_{cut_layer}")
     cut = kit.nm(cut_layer)
     part.square(cut_layer, 0, 0, cut)
@@ -205,7 +206,7 @@ def via_stack(drawing, lower):
     for metal in (lower, upper):
         pads[metal] = stretched(part, metal, 0, 0, cut, kit.nm(f"{metal}_around_{cut_layer}"),
                                 kit.nm(f"{metal}_around_{cut_layer}_end"), kit.rules[f"{metal}_min_area"],
-                                vertical=True)
+                                vertical=True, across=(across or {}).get(metal, 0))
     return Part(part.cell, {"pad": pads})
 
 

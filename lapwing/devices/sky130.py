@@ -167,11 +167,11 @@ def gate_contact(drawing, joined=False):
     return Part(part.cell, {"pad": {"poly": (poly.left, poly.bottom, poly.right, poly.top), "li": pad}})
 
 
-def via_stack(drawing, lower):
-    """An mcon from local interconnect to metal 1, or a via1 from metal 1 to metal 2, with both landings long
-    in y."""
+def via_stack(drawing, lower, across=None):
+    """An mcon from local interconnect to metal 1, a via1 from metal 1 to metal 2 or a via2 from metal 2 to
+    metal 3, with both landings long in y. across may give a metal landing its least width, by layer."""
     kit = drawing.kit
-    upper, cut_layer = {"li": ("met1", "mcon"), "met1": ("met2", "via1")}[lower]
+    upper, cut_layer = {"li": ("met1", "mcon"), "met1": ("met2", "via1"), "met2": ("met3", "via2")}[lower]
     part = drawing.child(f"lw_{cut_layer}")
     cut = kit.nm(cut_layer)
     part.square(cut_layer, 0, 0, cut)
@@ -179,12 +179,13 @@ def via_stack(drawing, lower):
     if lower == "li":
         pads["li"] = li_pad(part, 0, 0, vertical=True)
     else:
-        pads["met1"] = stretched(part, "met1", 0, 0, cut, kit.nm("met1_around_via1"), kit.nm("met1_around_via1_end"),
-                                 kit.rules["met1_min_area"], vertical=True)
+        pads[lower] = stretched(part, lower, 0, 0, cut, kit.nm(f"{lower}_around_{cut_layer}"),
+                                kit.nm(f"{lower}_around_{cut_layer}_end"), kit.rules[f"{lower}_min_area"],
+                                vertical=True, across=(across or {}).get(lower, 0))
     around = kit.nm(f"{upper}_around_{cut_layer}")
     around_end = kit.nm(f"{upper}_around_{cut_layer}_end")
     pads[upper] = stretched(part, upper, 0, 0, cut, around, around_end, kit.rules.get(f"{upper}_min_area", 0),
-                            vertical=True)
+                            vertical=True, across=(across or {}).get(upper, 0))
     return Part(part.cell, {"pad": pads})
 
 

@@ -43,6 +43,7 @@ class Kit:
     startup_lines: Callable
     skews: dict = field(default_factory=dict)
     mismatch: dict = field(default_factory=dict)
+    sheet_resistance: dict = field(default_factory=dict)
 
     def nm(self, rule):
         """A rule value in database units (1 nm)."""

@@ -25,6 +25,10 @@ LAYERS = {
     "metal3": (30, 0),
     "metal3_pin": (30, 2),
     "metal3_label": (30, 25),
+    "via3": (49, 0),
+    "metal4": (50, 0),
+    "metal4_pin": (50, 2),
+    "metal4_label": (50, 25),
     "nwell": (31, 0),
     "boundary": (189, 0),
 }
@@ -66,6 +70,14 @@ RULES = {
     "metal3_width": 0.20,
     "metal3_space": 0.21,
     "metal3_min_area": 0.144,
+    "via3": 0.19,
+    "metal3_around_via3": 0.005,
+    "metal3_around_via3_end": 0.05,
+    "metal4_around_via3": 0.005,
+    "metal4_around_via3_end": 0.05,
+    "metal4_width": 0.20,
+    "metal4_space": 0.21,
+    "metal4_min_area": 0.144,
     "ndiff_nwell_space": 0.31,
     "nwell_around_pdiff": 0.31,
     "nwell_around_ntap": 0.24,
@@ -85,6 +97,10 @@ MISMATCH = {
     "n": Mismatch("sg13g2_lv_nmos_delvto_mm", 0.0039),
     "p": Mismatch("sg13g2_lv_pmos_delvto_mm", 0.0022),
 }
+
+
+# Ohms per square of the routing metals, as the typical style of Magic's ihp-sg13g2 extraction takes them
+SHEET_RESISTANCE = {"metal1": 0.110, "metal2": 0.088, "metal3": 0.088, "metal4": 0.088}
 
 
 def model_lines(root, process):
@@ -136,9 +152,10 @@ KIT = Kit(
     device_format="X{name} {d} {g} {s} {b} {model} w={w}u l={l}u ng=1",
     drawer_module="lapwing.devices.ihp",
     roles={"diffusion": "activ", "p_implant": "psd", "contact": "cont",
-           "local": "metal1", "rail": "metal2", "bitline": "metal3"},
+           "local": "metal1", "rail": "metal2", "bitline": "metal3", "upper": "metal4"},
     model_lines=model_lines,
     startup_lines=startup_lines,
     skews={"sf": "slow N, fast P", "fs": "fast N, slow P"},
     mismatch=MISMATCH,
+    sheet_resistance=SHEET_RESISTANCE,
 )

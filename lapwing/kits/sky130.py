@@ -27,6 +27,10 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
     "boundary": (235, 4),
 }
 
@@ -67,6 +71,14 @@ RULES = {
     "met2_around_via1_end": 0.085,
     "met2_width": 0.14,
     "met2_space": 0.14,
+    "via2": 0.20,
+    "met2_around_via2": 0.04,
+    "met2_around_via2_end": 0.085,
+    "met3_around_via2": 0.065,
+    "met3_around_via2_end": 0.065,
+    "met3_width": 0.30,
+    "met3_space": 0.30,
+    "met3_min_area": 0.24,
     "ndiff_nwell_space": 0.34,
     "nwell_around_pdiff": 0.18,
     "nwell_around_ntap": 0.18,
@@ -91,6 +103,10 @@ MISMATCH = {
                   width_term=(0.035 * 7, 0.965), area_term=(0.001 * 56, 0.999)),
     "p": Mismatch("sw_mm_vth0_sky130_fd_pr__pfet_01v8", 5.856e-3),
 }
+
+
+# Ohms per square of the routing metals, as Magic's sky130A.tech extracts them
+SHEET_RESISTANCE = {"met1": 0.125, "met2": 0.125, "met3": 0.047}
 
 
 def section(path, name):
@@ -142,9 +158,10 @@ KIT = Kit(
     device_format="X{name} {d} {g} {s} {b} {model} W={w} L={l}",
     drawer_module="lapwing.devices.sky130",
     roles={"diffusion": "diff", "p_implant": "psdm", "contact": "licon",
-           "local": "li", "rail": "met1", "bitline": "met2"},
+           "local": "li", "rail": "met1", "bitline": "met2", "upper": "met3"},
     model_lines=model_lines,
     startup_lines=startup_lines,
     skews={"sf": "fast N, slow P", "fs": "slow N, fast P"},
     mismatch=MISMATCH,
+    sheet_resistance=SHEET_RESISTANCE,
 )

@@ -3,7 +3,9 @@
 Each inverter's gates move from the storage node they read to a new port (GQ for the inverter that
 reads Q, GQB for the one that reads QB), so that a bench can put a noise source between the node
 and the gates. The inverter devices are found by connectivity alone: a gate on Q or QB and a drain
-or source on a rail. Anything else, a pass gate or a parasitic, is copied unchanged.
+or source on a rail. Anything else, a pass gate or a parasitic, is copied unchanged. With wire resistance a
+net's other pieces are named NET__*, and a piece counts as its net; a gate moved off a piece leaves that
+piece on its resistors and capacitors.
 """
 
 from dataclasses import dataclass
@@ -67,21 +69,26 @@ def mos(line_number, line, models):
     return Device(line_number, words[0], kind, words[1], words[2], words[3])
 
 
+def net(node):
+    """The net that a node of an extracted netlist is a piece of."""
+    return node.split("__")[0].upper()
+
+
 def inverter_devices(lines, start, end, models):
     found = []
     for index in range(start + 1, end):
         device = mos(index, lines[index], models)
         if device is None:
             continue
-        terminals = {device.drain.upper(), device.source.upper()}
-        if device.gate.upper() in STORAGE and terminals & set(RAILS):
+        terminals = {net(device.drain), net(device.source)}
+        if net(device.gate) in STORAGE and terminals & set(RAILS):
             found.append(device)
     names = ", ".join(device.name for device in found) or "none"
     if len(found) != 4:
         raise NetlistError(f"{len(found)} inverter devices (gate on Q or QB, drain or source on a rail), "
                            f"expected 4: {names}")
     for node in STORAGE:
-        kinds = sorted(device.kind for device in found if device.gate.upper() == node)
+        kinds = sorted(device.kind for device in found if net(device.gate) == node)
         if kinds != ["n", "p"]:
             raise NetlistError(f"the inverter that reads {node} has devices of kinds {kinds}, "
                                f"expected one n and one p: {names}")
@@ -107,7 +114,7 @@ def open_storage_loop(text, nfet, pfet, cell="lw_bitcell", name="lw_bitcell_open
     opened = list(lines[start:end + 1])
     for device in inverter_devices(lines, start, end, models):
         words = lines[device.line].split()
-        words[2] = GATE_PORTS[device.gate.upper()]
+        words[2] = GATE_PORTS[net(device.gate)]
         opened[device.line - start] = " ".join(words)
     opened[0] = " ".join([".subckt", name, *header[2:], *GATE_PORTS.values()])
     opened[-1] = f".ends {name}"

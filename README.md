@@ -26,7 +26,7 @@ and double exponential pulses.
 | port | SKY130 layer | SG13G2 layer | use |
 |---|---|---|---|
 | BL, BLB | met2 | Metal3 | bitlines, vertical |
-| WL | li1 over the poly word line | Metal1 over the poly word line | word line |
+| WL | met1 strap across the cell | Metal2 strap across the cell | word line, strapped to the poly at both side contacts |
 | Q, QB | li1 | Metal1 | storage nodes, labelled so that benches can force and probe them |
 | VDD | met1 rail on the top edge | Metal2 rail on the top edge | supply and n-well tie |
 | VSS | met1 rail on the bottom edge | Metal2 rail on the bottom edge | ground and substrate tie |
