@@ -8,8 +8,8 @@ KITS := sky130 ihp-sg13g2
 CONFIGURATIONS := signoff/lapwing_sky130.toml signoff/lapwing_ihp.toml
 SOURCES := $(shell find lapwing -name '*.py' -o -name '*.j2')
 
-.PHONY: all venv layouts test rules signoff report pictures tau-extracted dnm-beyond bench-sizing sizing sizing-short \
-	report-sizing clean
+.PHONY: all venv layouts test rules signoff report pictures tau-extracted dnm-beyond column-slope periphery-sweep \
+	column-decks report-periphery bench-sizing sizing sizing-short report-sizing clean
 
 all: layouts
 
@@ -70,12 +70,37 @@ dnm-beyond: | $(VENV)/.installed
 	    $(PYTHON) -m lapwing.sim.characterise beyond $$kit --folder build/dnm-beyond/$$kit || exit 1; \
 	done
 
-# pictures of the analog primitives for doc/primitives.rst
+# second source of the column's split slope, from the models and extracted cells of the last signoff runs
+column-slope: | $(VENV)/.installed
+	for kit in $(KITS); do \
+	    rm -rf build/column-slope/$$kit; \
+	    $(PYTHON) -m lapwing.sim.column_slope $$kit --folder build/column-slope/$$kit || exit 1; \
+	done
+
+# periphery sizes against the column bench at the corners where each is tightest
+periphery-sweep: | $(VENV)/.installed
+	rm -rf build/periphery-sweep
+	$(PYTHON) -m lapwing.sim.periphery_sweep sky130 ss_cold ss_hot fs_hot --folder build/periphery-sweep/sky130
+	$(PYTHON) -m lapwing.sim.periphery_sweep ihp-sg13g2 ss_hot ss_cold sf_cold \
+	    --folder build/periphery-sweep/ihp-sg13g2
+
+# tables of doc/periphery.rst from the last signoff runs, periphery-sweep and column-slope
+report-periphery: | $(VENV)/.installed
+	$(PYTHON) -m lapwing.views.periphery --output doc/periphery
+
+# the column bench's decks, typed out for each kit
+column-decks: | $(VENV)/.installed
+	$(PYTHON) benches/column_deck.py
+
+# pictures of the analog primitives for doc/primitives.rst and of the column's cells for doc/periphery.rst
 PRIMITIVES := lw_pair_n lw_xpair_n lw_mirror_p4 lw_mirror_n1
+PERIPHERY := lw_bitcell lw_precharge lw_write_driver
 
 pictures: layouts
 	$(PYTHON) -m lapwing.views.pictures sky130 doc/primitives $(PRIMITIVES:%=build/gds/sky130/%.gds)
 	$(PYTHON) -m lapwing.views.pictures ihp-sg13g2 doc/primitives $(PRIMITIVES:%=build/gds/ihp-sg13g2/%.gds)
+	$(PYTHON) -m lapwing.views.pictures sky130 doc/periphery $(PERIPHERY:%=build/gds/sky130/%.gds)
+	$(PYTHON) -m lapwing.views.pictures ihp-sg13g2 doc/periphery $(PERIPHERY:%=build/gds/ihp-sg13g2/%.gds)
 
 # sizing study, regenerating lapwing/sizing/points_*.py; make -j2 sizing runs both kits at once
 STUDY := --seed 1 --population 40 --generations 20

@@ -4,14 +4,15 @@ import argparse
 from pathlib import Path
 
 from lapwing import kits
-from lapwing.cells import analog
+from lapwing.cells import analog, precharge, write_driver
 from lapwing.cells.bitcell import bitcell
 from lapwing.netlist import schematic
 from lapwing.sizing import family
 
 CELLS = {"lw_bitcell": bitcell,
          **{name: (lambda kit, name=name: bitcell(kit, family.sizes(kit, name), name)) for name in family.names()},
-         **{name: (lambda kit, name=name: analog.cell(kit, name)) for name in analog.INSTANCES}}
+         **{name: (lambda kit, name=name: analog.cell(kit, name)) for name in analog.INSTANCES},
+         "lw_precharge": precharge.cell, "lw_write_driver": write_driver.cell}
 
 
 def build(kit_name, root, cells=None):
