@@ -1,6 +1,7 @@
 import pytest
 
 from lapwing import kits
+from lapwing.cells import periphery_sizes
 from lapwing.netlist.opened import NetlistError
 from lapwing.sim.periphery_sweep import cells_with, scaled
 from lapwing.views.periphery import COLUMNS, column_table, greatest, least, values
@@ -39,12 +40,13 @@ def test_a_garbled_value_fails(tmp_path):
         values(tmp_path / "values.csv")
 
 
-def test_scaled_widths_stay_on_the_grid_and_above_the_minimum():
-    kit = kits.get("sky130")
-    half = scaled(kit, 0.5, "lw_write_driver")
-    assert half["enable"] == (0.5, 0.15)
-    assert half["inverter_n"] == (0.42, 0.15)
-    assert scaled(kit, 1.5, "lw_precharge")["equaliser"] == (0.63, 0.15)
+def test_scaled_widths_stay_on_a_10_nm_step_and_above_the_minimum(monkeypatch):
+    kit = kits.get("ihp-sg13g2")
+    monkeypatch.setitem(periphery_sizes.SIZES, kit.name,
+                        {"lw_precharge": {"pull_up": (0.5, 0.13), "equaliser": (0.3, 0.13)}})
+    assert scaled(kit, 0.75, "lw_precharge") == {"pull_up": (0.38, 0.13), "equaliser": (0.22, 0.13)}
+    assert scaled(kit, 0.25, "lw_precharge") == {"pull_up": (0.15, 0.13), "equaliser": (0.15, 0.13)}
+    assert scaled(kit, 2, "lw_precharge") == {"pull_up": (1.0, 0.13), "equaliser": (0.6, 0.13)}
 
 
 def test_cells_with_replaces_only_the_named_subcircuit():
