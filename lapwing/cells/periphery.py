@@ -3,9 +3,22 @@ guard ring around that, and their supply lines run out to the rings."""
 
 import klayout.db as db
 
+from lapwing.cells.periphery_sizes import SIZES
+from lapwing.devices import DeviceSizeError, check_size
 from lapwing.primitives import guard_ring, tap_ring
 
 SUPPLIES = ("VDD", "VSS")
+
+
+def checked_sizes(kit, name, devices, sizes=None):
+    """The cell's sizes, the listed ones unless given, each device's refused by name if it is no legal size."""
+    sizes = sizes or SIZES[kit.name][name]
+    for device in devices:
+        try:
+            check_size(kit, *sizes[device])
+        except DeviceSizeError as error:
+            raise DeviceSizeError(f"{name} {device}: {error}") from None
+    return sizes
 
 
 def row(drawing, core, width, count):

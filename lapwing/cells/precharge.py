@@ -8,8 +8,6 @@ is one core inside its own rings.
 
 from lapwing.cells import periphery
 from lapwing.cells.bitcell import bitcell
-from lapwing.cells.periphery_sizes import SIZES
-from lapwing.devices import DeviceSizeError, check_size
 from lapwing.layout import Drawing, Part, moved, placement
 from lapwing.primitives import ArrangementError
 
@@ -28,12 +26,7 @@ NAME = "lw_precharge"
 def core(kit, layout, sizes=None):
     """The tapless core in layout, as a part whose terminals are its bitlines and rail lines, with its
     geometry: width, height, the n-well box, the y of each rail line and the x range of each bitline."""
-    sizes = sizes or SIZES[kit.name][NAME]
-    for device in ("pull_up", "equaliser"):
-        try:
-            check_size(kit, *sizes[device])
-        except DeviceSizeError as error:
-            raise DeviceSizeError(f"{NAME} {device}: {error}") from None
+    sizes = periphery.checked_sizes(kit, NAME, ("pull_up", "equaliser"), sizes)
     _, pitch = bitcell(kit)
     width = pitch["width"]
     drawer = kit.drawer()

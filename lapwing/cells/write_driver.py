@@ -11,11 +11,10 @@ inside its own rings.
 
 import klayout.db as db
 
+from lapwing.cells import periphery
 from lapwing.cells.bitcell import bitcell
-from lapwing.cells.periphery_sizes import SIZES
-from lapwing.devices import DeviceSizeError, check_size
-from lapwing.layout import Drawing
-from lapwing.layout import Part
+from lapwing.devices import DeviceSizeError
+from lapwing.layout import Drawing, Part
 from lapwing.primitives import ArrangementError
 from lapwing.primitives.rings import ring, tap_ring
 
@@ -43,12 +42,7 @@ def core(kit, layout, sizes=None):
     """The tapless core in layout, as a part whose terminals are its bitlines, DIN and rail lines, with its
     geometry: width, height, the heights of its NMOS part, gap and PMOS part, the box that the section's n-tap
     ring encloses, the n-well box, the y of each rail line and the x ranges of the bitlines and of DIN."""
-    sizes = sizes or SIZES[kit.name][NAME]
-    for device in DEVICES:
-        try:
-            check_size(kit, *sizes[device])
-        except DeviceSizeError as error:
-            raise DeviceSizeError(f"{NAME} {device}: {error}") from None
+    sizes = periphery.checked_sizes(kit, NAME, DEVICES, sizes)
     _, pitch = bitcell(kit)
     width = pitch["width"]
     drawer = kit.drawer()

@@ -18,6 +18,7 @@ STYLE = [
     ("local", 0x3a6fd8, 5),
     ("rail", 0x9b59b6, 9),
     ("bitline", 0xe08a1e, 9),
+    ("upper", 0x16a085, 9),
 ]
 
 

@@ -7,7 +7,9 @@ source draws, netlists and simulates every block on both kits. So far the librar
 cell's dynamic noise margin in retention and Kendall's tau over twelve sized variants, one stability report
 for each kit, the SKY130 device drawer, the adapter for the SG13G2 PCells, our own checks of two SG13G2 layout rules,
 the analog primitives (matched and cross-coupled pairs, current mirrors, tap and guard rings) with four
-signed-off instances and their offset and mirror benches (`doc/primitives.rst`), and
+signed-off instances and their offset and mirror benches (`doc/primitives.rst`), the column periphery
+(`lw_precharge` and `lw_write_driver`, pitch-matched to the bitcell) with the `column` bench on the extracted
+cells (`doc/periphery.rst`), and
 the NSGA-II sizing study that chose the cell's device sizes on each kit, with the evaluator that simulates
 a population of sizings at every corner.
 Everything else in the plan is listed as open in `signoff/pending`.
@@ -98,7 +100,12 @@ and `build/spice/<kit>/<cell>.spice`.
 (`doc/rules.rst`). `make signoff` then runs `signoff run` on both configurations, `make report` writes the
 stability reports from those runs and the two characterisation runs above, and `.ci/run` does all of this but
 the characterisation and the reports as CI does, with the Debian
-packages that it needs. `make pictures` renders the primitives' layouts into `doc/primitives/`.
+packages that it needs. `make pictures` renders the primitives' layouts into `doc/primitives/` and the
+column's cells into `doc/periphery/`. `make periphery-sweep` draws, extracts and runs the periphery at five
+width scales at the corners where each is tightest, `make column-slope` checks the column's split slope
+against the cell's read current over the bitline's capacitance, and `make report-periphery` writes the tables
+of `doc/periphery.rst` from those runs and the last signoff runs. `make column-decks` types out the column
+bench's decks, which are committed.
 `make bench-sizing` times the sizing evaluator (`doc/performance.rst`) and is not part
 of CI.
 
@@ -120,13 +127,13 @@ fault of the plan that is not built yet, so no release is cut while it holds a r
 | `lapwing/kits/` | the `Kit` class, `sky130.py` and `ihp.py`: layers, rule values, device names |
 | `lapwing/devices/` | the SKY130 MOS drawer, the SG13G2 PCell adapter, and each kit's contacts and taps |
 | `lapwing/primitives/` | the matched and cross-coupled pairs, the current mirror, their shared row of fingers and its orders, and the tap and guard rings |
-| `lapwing/cells/` | `bitcell.py`, and `analog.py` with the signed-off instances of the primitives inside their rings |
+| `lapwing/cells/` | `bitcell.py`, `analog.py` with the signed-off instances of the primitives inside their rings, and the column's `precharge.py` and `write_driver.py` with their sizes |
 | `lapwing/netlist/` | Jinja2 templates of the schematics and bench decks, their renderer, and the opening of a cell's storage loop |
-| `lapwing/measure/` | butterfly SNM, write trip, standby leakage, the DNM search's tables from the benches' exported data, Kendall's tau, and the worst-corner picker |
-| `lapwing/sim/` | batch ngspice runs, one process per deck, each in its own run folder, the DNM search of a set of cells, and the characterisation runs outside CI |
+| `lapwing/measure/` | butterfly SNM, write trip, standby leakage, the DNM search's tables from the benches' exported data, Kendall's tau, the column's writes, precharge and splits, and the worst-corner picker |
+| `lapwing/sim/` | batch ngspice runs, one process per deck, each in its own run folder, the DNM search of a set of cells, and the characterisation runs outside CI: the DNM family extracted and beyond the grid, the periphery size sweep and the column split-slope check |
 | `lapwing/sizing/` | the generated sizing modules of each kit, the sizing study, its chosen-point rule, the DNM family's rule, and the evaluator of a population of sizings |
-| `lapwing/views/` | the generators of the stability and sizing reports, and of the layout pictures |
-| `benches/` | the ngspice decks that signoff runs, with their post scripts, and the `dnm` command |
+| `lapwing/views/` | the generators of the stability, sizing and periphery reports, and of the layout pictures |
+| `benches/` | the ngspice decks that signoff runs, with their post scripts, the `dnm` command, and the script that types out the column's decks |
 | `benchmarks/` | timing of the sizing evaluator, run by `make bench-sizing` |
 | `rules/` | our own KLayout checks of the SG13G2 rules LU.b and wide-metal spacing |
 | `signoff/` | a configuration for each kit, the locked specifications and `pending` |
