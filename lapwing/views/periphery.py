@@ -100,7 +100,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         outputs = [options.output / f"column_{kit.short_name}.rst" for kit in kits.known()]
-        tree = work_tree(Path("."), outputs)
+        tree = work_tree(Path("."), [options.output])
         for kit, output in zip(kits.known(), outputs):
             signoff = Path("build", "signoff", f"lapwing_{kit.short_name}")
             try:
