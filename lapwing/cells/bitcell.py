@@ -188,13 +188,16 @@ def bitcell(kit, sizes=None, name="lw_bitcell"):
     drawing.box(local, storage_left, row2_y + contact_local[1], cross_x, row2_y + contact_local[3])
     drawing.box(local, width - cross_x, row1_y + contact_local[1], width - storage_left, row1_y + contact_local[3])
 
-    # Landings on the rail metal as square as their neighbours allow, so that the word-line strap passes
-    # between the access devices' bitline landings and the pull-downs' source landings.
+    # Landings as square as their neighbours allow, so that the word-line strap passes between the access
+    # devices' bitline landings and the pull-downs' source landings, and so that the ties' landings on the
+    # VSS rail reach no further past the boundary than the tap row.
     source_x = access_x + centre(pg_turned["source"][local])[0]
     room = (min(width - 2 * source_x, 2 * source_x) - rule(f"{rail}_space")) // (2 * grid) * 2 * grid
-    square = -(-math.isqrt(round(kit.rules[f"{rail}_min_area"] * 1e6)) // (2 * grid)) * 2 * grid
-    narrow = {rail: min(square, room)}
-    wide = {rail: square}
+    def square(layer):
+        return -(-math.isqrt(round(kit.rules[f"{layer}_min_area"] * 1e6)) // (2 * grid)) * 2 * grid
+
+    narrow = {rail: min(square(rail), room)}
+    wide = {rail: square(rail), bitline: square(bitline)}
     to_rail_narrow = drawer.via_stack(drawing, local, across=narrow)
     to_bitline_narrow = drawer.via_stack(drawing, rail, across=narrow)
     to_rail_wide = drawer.via_stack(drawing, local, across=wide)

@@ -1,8 +1,9 @@
 """Device sizes of the column periphery on each kit, W and L in um, one finger each.
 
-Both cells are one and a half times the widths that the first column bench ran with. That is the narrowest
-step of make periphery-sweep whose slowest write lies within 25% of a driver twice as wide, and whose
-slowest precharge returns a written bitline within 10% of VDD in 0.25 ns, on both kits.
+Both cells are one and a half times the widths that the first column bench ran with. For the write driver that
+is the narrowest step of make periphery-sweep whose slowest write lies within 25% of a driver twice as wide.
+For the precharge it is the narrowest step that returns a written bitline within 10% of VDD in 0.25 ns at its
+slowest corner beside the widened driver, whose drains load the bitline too.
 """
 
 SIZES = {
