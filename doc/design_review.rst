@@ -5,9 +5,9 @@ The plan of lapwing-cells went through three reviews before and during the first
 more faults, findings 20 to 22, showed up when the sizing evaluator and the readwrite bench ran, and
 one more review of the changed plan and of the next work items (the repair of those faults, the DNM
 bench and the primitives) widened finding 21 and found 23 to 27. A review of the chosen point, the
-DNM search and the next work items found 28 to 34, of which this table holds the five that the
-redrawn bitcell and the DNM family answer, 28, 29, 32, 33 and 34. This table takes each finding in
-the order of the plan's design review, with the case that failed, what we do about it, and the test
+DNM search and the next work items found 28 to 34, of which this table holds the six that the
+redrawn bitcell, the DNM family and the column answer, 28 to 30 and 32 to 34. This table takes each
+finding in the order of the plan's design review, with the case that failed, what we do about it, and the test
 or run that covers it. Where the covering part is not built yet, the row names that part, and the
 part stands in ``signoff/pending`` until it is.
 
@@ -304,6 +304,23 @@ hold against the plan as written.
        ``tests/test_dnm_bench.py``, which reads SKY130 trial 285, the least-leakage member and the
        family's ``lw_bitcell_v01``, from the command's run on the variants' schematics. With the 10 us floor the same search gave 23 failed checks in a probe of the bench at
        commit 4342a5b.
+   * - 30
+     - high
+     - The bitcell's word line is bare poly, about 500 ohm a cell on SKY130. At ss hot with ten trial-305
+       cells on a bitline pair the split reaches 60 mV 18.5 ps after an ideal word line, but at the far
+       end of eight cells it is 1.3 mV at 20 ps against 67 mV, and reaches 60 mV only at 41.8 ps.
+       Extraction was capacitance only and the split only a stretch row, so the far columns would read on
+       offset unseen.
+     - The bitcell straps its word line on the rail layer across the cell, tied to the poly at both
+       contacts, and ``lw_bitcell``, ``lw_precharge`` and ``lw_write_driver`` are extracted with wire
+       resistance. The ``column`` bench drives the far column's word line through seven more extracted
+       cells joined by the strap's resistance, beside a near column, and the binding row
+       ``column_far_split`` holds the far split within 10% of the near one from 50 ps on.
+     - ``column_far_split`` and ``column_errors`` at every corner in ``signoff run`` of both
+       configurations at commit dc4309d, where the far split falls short of the near one by at most
+       0.19% on SKY130 and 0.09% on SG13G2, and the strap tests in ``tests/test_bitcell.py``
+       (``doc/periphery.rst``). The row that holds the split at SAE to the sense amplifier's offset waits
+       for ``t_wl_sae`` and stands in ``signoff/pending`` with the column's reads.
    * - 32
      - medium
      - The CI table came to 50 to 52 minutes against the 45 we keep to, the tile's wire resistance
