@@ -330,9 +330,11 @@ hold against the plan as written.
        at a bracket ratio of 1.005, which takes 12 bisections of the 1 ps to 10 us bracket where the
        signed-off cell's 1.001 takes 14. Later levers are run length and time step, never samples,
        corners or rows.
-     - ``doc/ci_budget.rst``, from a 2-core run of ``.ci/run`` at commit 95986eb that took 665 s, of
-       which the short study took 99 s against 188 s at its former size, and
-       ``test_bracket_ratios_give_fourteen_and_twelve_bisections`` in ``tests/test_dnm_family.py``.
+     - ``doc/ci_budget.rst``, from 2-core runs of ``.ci/run``. The run at commit 95986eb took 665 s,
+       of which the short study took 99 s against 188 s at its former size. The run at e56fcc5, with
+       the column bench and on a day when the machine ran the same short study twice as slowly, took
+       1405 s. Also ``test_bracket_ratios_give_fourteen_and_twelve_bisections`` in
+       ``tests/test_dnm_family.py``.
    * - 33
      - low-medium
      - On SG13G2 the chosen point is the least-leaky member, so a rule of evenly spaced ranks that
