@@ -26,7 +26,7 @@ def ramp(moment, start_level, end_level, width=EDGE_NS * NS):
 
 
 def column(value, write_ps=60, precharge_ps=150, split_slope=3.0, end_high=VDD, lost=False, read_bump=0.0,
-           read_flip=False):
+           read_flip=False, precharge_top=VDD):
     """Waveforms of one column that writes value: the storage nodes cross write_ps after the word line's
     50% point, the low bitline returns within 10% of the supply precharge_ps after PRE_N's 50% point, and
     the read pulls one bitline down at split_slope mV a ps after the read word line's 50% point."""
@@ -51,8 +51,8 @@ def column(value, write_ps=60, precharge_ps=150, split_slope=3.0, end_high=VDD, 
         if time < low_start:
             return 0.0
         if time < reach:
-            return 0.9 * VDD * (time - low_start) / (reach - low_start)
-        return min(VDD, 0.9 * VDD + (time - reach) * 1e9)
+            return min(precharge_top, 0.9 * VDD * (time - low_start) / (reach - low_start))
+        return min(precharge_top, 0.9 * VDD + (time - reach) * 1e9)
 
     read_start = at["read_word_on"] + half_edge
     read_side = "bl" if value == 0 else "blb"
@@ -149,6 +149,12 @@ def test_a_far_column_that_reads_more_than_the_near_one_gives_a_negative_shortfa
 def test_a_precharge_that_misses_the_window_is_a_failure():
     figures = measure(TIME, vectors(zero_near={"precharge_ps": 900}), VDD)
     assert any("zero near: bitlines not within 10%" in failure for failure in figures.failures)
+
+
+@pytest.mark.parametrize("top, failed", [(0.89 * VDD, True), (0.91 * VDD, False)])
+def test_a_precharge_that_stops_just_under_the_level_is_a_failure(top, failed):
+    figures = measure(TIME, vectors(one_near={"precharge_top": top}), VDD)
+    assert any("one near: bitlines not within 10%" in failure for failure in figures.failures) is failed
 
 
 def test_a_cell_that_loses_its_value_in_the_precharge_is_a_failure():
