@@ -188,25 +188,29 @@ def bitcell(kit, sizes=None, name="lw_bitcell"):
     drawing.box(local, storage_left, row2_y + contact_local[1], cross_x, row2_y + contact_local[3])
     drawing.box(local, width - cross_x, row1_y + contact_local[1], width - storage_left, row1_y + contact_local[3])
 
-    # Landings as square as their neighbours allow, so that the word-line strap passes between the access
-    # devices' bitline landings and the pull-downs' source landings, and so that the ties' landings on the
-    # VSS rail reach no further past the boundary than the tap row.
+    # Landings on the rail metal as square as their neighbours allow, so that the word-line strap passes
+    # between the access devices' bitline landings and the pull-downs' source landings. The ties' landings on
+    # the bitline metal only enclose their vias, since the tie line meets the area rule, so that they keep
+    # the bitline space of the line, and on the VSS rail neither landing reaches further past the boundary than
+    # the tap row.
     source_x = access_x + centre(pg_turned["source"][local])[0]
     room = (min(width - 2 * source_x, 2 * source_x) - rule(f"{rail}_space")) // (2 * grid) * 2 * grid
+
     def square(layer):
         return -(-math.isqrt(round(kit.rules[f"{layer}_min_area"] * 1e6)) // (2 * grid)) * 2 * grid
 
     narrow = {rail: min(square(rail), room)}
-    wide = {rail: square(rail), bitline: square(bitline)}
+    wide = {rail: square(rail)}
     to_rail_narrow = drawer.via_stack(drawing, local, across=narrow)
     to_bitline_narrow = drawer.via_stack(drawing, rail, across=narrow)
     to_rail_wide = drawer.via_stack(drawing, local, across=wide)
-    to_bitline_wide = drawer.via_stack(drawing, rail, across=wide)
-    tie_bitline = extent(to_bitline_wide, bitline)
+    to_tie = drawer.via_stack(drawing, rail, across=wide, joined=(bitline,))
+    to_tie_rail = drawer.via_stack(drawing, rail, joined=(rail, bitline))
+    tie_bitline = extent(to_tie, bitline)
 
     # connect: bitlines
     bitlines = {}
-    below_strap = [bottom_rail[3], extent(to_bitline_wide, rail)[3]]
+    below_strap = [bottom_rail[3], extent(to_tie_rail, rail)[3]]
     for name, device in (("BL", "PGL"), ("BLB", "PGR")):
         x, y = centre(devices[device]["source"][local])
         for part in (to_rail_narrow, to_bitline_narrow):
@@ -219,10 +223,10 @@ def bitcell(kit, sizes=None, name="lw_bitcell"):
     above_strap = []
     for device in ("PDL", "PDR"):
         x, y = centre(devices[device]["source"][local])
-        for part in (to_rail_wide, to_bitline_wide):
+        for part in (to_rail_wide, to_tie):
             drawing.place(part, x, y)
             above_strap.append(y + extent(part, rail)[1])
-        drawing.place(to_bitline_wide, x, 0)
+        drawing.place(to_tie_rail, x, 0)
         drawing.box(bitline, x + tie_bitline[0], 0, x + tie_bitline[2], y)
 
     # connect: pull-up sources to VDD

@@ -194,9 +194,10 @@ def gate_contact(drawing, joined=False):
     return Part(part.cell, {"pad": {"poly": poly, "metal1": metal}})
 
 
-def via_stack(drawing, lower, across=None):
+def via_stack(drawing, lower, across=None, joined=()):
     """A via from a routing layer to the next one up, with both landings long in y, as a part. across may
-    give a landing its least width, by layer."""
+    give a landing its least width, by layer, and a landing in joined only encloses the cut, for a line that
+    it joins to meet the area rule."""
     kit = drawing.kit
     upper, cut_layer = {"metal1": ("metal2", "via1"), "metal2": ("metal3", "via2"), "metal3": ("metal4", "via3")}[lower]
     part = drawing.child(f"lw_{cut_layer}")
@@ -205,7 +206,8 @@ def via_stack(drawing, lower, across=None):
     pads = {}
     for metal in (lower, upper):
         pads[metal] = stretched(part, metal, 0, 0, cut, kit.nm(f"{metal}_around_{cut_layer}"),
-                                kit.nm(f"{metal}_around_{cut_layer}_end"), kit.rules[f"{metal}_min_area"],
+                                kit.nm(f"{metal}_around_{cut_layer}_end"),
+                                0 if metal in joined else kit.rules[f"{metal}_min_area"],
                                 vertical=True, across=(across or {}).get(metal, 0))
     return Part(part.cell, {"pad": pads})
 

@@ -167,9 +167,10 @@ def gate_contact(drawing, joined=False):
     return Part(part.cell, {"pad": {"poly": (poly.left, poly.bottom, poly.right, poly.top), "li": pad}})
 
 
-def via_stack(drawing, lower, across=None):
+def via_stack(drawing, lower, across=None, joined=()):
     """An mcon from local interconnect to metal 1, a via1 from metal 1 to metal 2 or a via2 from metal 2 to
-    metal 3, with both landings long in y. across may give a metal landing its least width, by layer."""
+    metal 3, with both landings long in y. across may give a metal landing its least width, by layer, and a
+    metal landing in joined only encloses the cut, for a line that it joins to meet the area rule."""
     kit = drawing.kit
     upper, cut_layer = {"li": ("met1", "mcon"), "met1": ("met2", "via1"), "met2": ("met3", "via2")}[lower]
     part = drawing.child(f"lw_{cut_layer}")
@@ -180,11 +181,13 @@ def via_stack(drawing, lower, across=None):
         pads["li"] = li_pad(part, 0, 0, vertical=True)
     else:
         pads[lower] = stretched(part, lower, 0, 0, cut, kit.nm(f"{lower}_around_{cut_layer}"),
-                                kit.nm(f"{lower}_around_{cut_layer}_end"), kit.rules[f"{lower}_min_area"],
+                                kit.nm(f"{lower}_around_{cut_layer}_end"),
+                                0 if lower in joined else kit.rules[f"{lower}_min_area"],
                                 vertical=True, across=(across or {}).get(lower, 0))
     around = kit.nm(f"{upper}_around_{cut_layer}")
     around_end = kit.nm(f"{upper}_around_{cut_layer}_end")
-    pads[upper] = stretched(part, upper, 0, 0, cut, around, around_end, kit.rules.get(f"{upper}_min_area", 0),
+    pads[upper] = stretched(part, upper, 0, 0, cut, around, around_end,
+                            0 if upper in joined else kit.rules.get(f"{upper}_min_area", 0),
                             vertical=True, across=(across or {}).get(upper, 0))
     return Part(part.cell, {"pad": pads})
 
