@@ -9,6 +9,7 @@ import pytest
 
 from lapwing import kits, sim
 from lapwing.measure import MeasureError, dnm
+from lapwing.netlist.dnm import search_deck
 from lapwing.sim import dnm as search
 from lapwing.sizing import family
 
@@ -168,3 +169,13 @@ def test_characterisation_into_a_folder_that_holds_anything_fails_and_keeps_it(t
     assert done.returncode == 1
     assert "out is not an empty folder; remove it or name another" in done.stderr
     assert (folder / "notes.txt").read_text() == "kept\n"
+
+
+@pytest.mark.parametrize("trtol, option", [(None, ".option gmin=1e-15 reltol=1e-5\n"),
+                                           (1, ".option gmin=1e-15 reltol=1e-5 trtol=1\n")])
+def test_the_search_deck_sets_a_truncation_tolerance_only_where_given(trtol, option):
+    grid = {pulse.name: [0.3, 0.4] for pulse in dnm.SHAPES}
+    checks = {pulse.name: [0.1] for pulse in dnm.SHAPES}
+    text = search_deck("header.spice", "opened.spice", 0.6, 0, grid, checks, trtol=trtol)
+    assert option in text
+    assert text.count("trtol") == (0 if trtol is None else 1)

@@ -447,3 +447,15 @@ def test_extraction_against_the_schematic_names_its_range_and_the_kit_difference
     assert (f"The extracted rectangular DNM is {min(ratios):.2f} to {max(ratios):.2f} times the schematic one over "
             f"the twelve. The schematic devices carry no junction areas") in text
     assert "We have not measured which of these moves each figure." in text
+
+
+def test_a_beyond_run_names_its_truncation_tolerance_only_where_it_set_one(runs):
+    assert "trtol" not in text_of(runs)
+    edit_json(runs / "beyond" / "dnm.json", lambda record: record.update(trtol=1))
+    assert "truncation tolerance trtol at 1, where the bench keeps the default of 7" in text_of(runs)
+
+
+def test_a_garbled_truncation_tolerance_is_refused(runs):
+    edit_json(runs / "beyond" / "dnm.json", lambda record: record.update(trtol="tight"))
+    with pytest.raises(ReportError, match="trtol is 'tight', not a figure"):
+        read(runs)

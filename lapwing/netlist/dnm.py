@@ -13,10 +13,13 @@ def static_deck(header, cells, opened, cell=CELL, opened_cell=OPENED_CELL):
                   opened=opened)
 
 
-def search_deck(header, opened, vdd, state, grid, checks, opened_cell=OPENED_CELL, bisections=dnm.BISECTIONS):
+def search_deck(header, opened, vdd, state, grid, checks, opened_cell=OPENED_CELL, bisections=dnm.BISECTIONS,
+                trtol=None):
     """The search of every shape in one control script, disturbing `state` (0 for Q low). grid and
-    checks map each shape's name to its amplitudes and its sub-SNM amplitudes."""
+    checks map each shape's name to its amplitudes and its sub-SNM amplitudes. trtol, where given, replaces
+    ngspice's truncation tolerance."""
     return render("dnm_search.spice.j2", opened_cell=opened_cell, header=header, opened=opened, state=state,
                   push=1 if state == 0 else -1, half=vdd / 2, shapes=dnm.SHAPES, amplitudes=grid, checks=checks,
                   factors=dnm.CHECK_FACTORS, floor=dnm.FLOOR, ceiling=dnm.CEILING, bisections=bisections,
-                  edge=dnm.EDGE, settle=dnm.SETTLE, shortest=dnm.SHORTEST_RUN, points=dnm.GRID, results=RESULTS)
+                  edge=dnm.EDGE, settle=dnm.SETTLE, shortest=dnm.SHORTEST_RUN, points=dnm.GRID, results=RESULTS,
+                  trtol=trtol)

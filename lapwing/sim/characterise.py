@@ -23,6 +23,9 @@ from lapwing.sizing import family
 
 VDD = 0.6
 BEYOND = 2.0
+# At ngspice's default trtol of 7 one transient of the SG13G2 run stopped with a time step too small, so
+# this run alone tightens it; the bench keeps the default.
+BEYOND_TRTOL = 1
 DNM_RUN = Path("spec", "dnm", "tt_vdd_0.6")
 
 
@@ -96,11 +99,11 @@ def beyond_grid(kit, signoff, folder):
     folder = empty(folder)
     cell = search.Cell(CELL, run / "cells.spice", CELL, folder)
     started = time.monotonic()
-    measured, seconds = search.measure(kit, [cell], run / "header.spice", VDD, top=BEYOND)
+    measured, seconds = search.measure(kit, [cell], run / "header.spice", VDD, top=BEYOND, trtol=BEYOND_TRTOL)
     seconds["whole"] = round(time.monotonic() - started, 1)
     (result,) = measured
     write(folder, {"run": f"make dnm-beyond at {commit()}", "netlists": "the extracted cell of the last signoff run",
-                   "top_over_vdd": BEYOND, "seconds": seconds, **result.summary()})
+                   "top_over_vdd": BEYOND, "trtol": BEYOND_TRTOL, "seconds": seconds, **result.summary()})
     return result.failures
 
 

@@ -79,9 +79,10 @@ def opened_name(cell):
     return f"{cell.subcircuit}_open"
 
 
-def measure(kit, cells, header, vdd, workers=None, top=1.0):
+def measure(kit, cells, header, vdd, workers=None, top=1.0, trtol=None):
     """Measured results of every cell, in the order given, with the batches' wall times in seconds.
-    top is the grid's highest peak in units of VDD."""
+    top is the grid's highest peak in units of VDD, and trtol, where given, ngspice's truncation tolerance
+    in the searches."""
     cells = list(cells)
     header = Path(header).resolve()
     statics, opened = [], {}
@@ -113,7 +114,7 @@ def measure(kit, cells, header, vdd, workers=None, top=1.0):
         (search / RESULTS).unlink(missing_ok=True)
         searches.append(sim.Run(f"dnm search {cell.label}", search, "dnm_search.spice",
                                 search_deck(header, opened[cell.label], vdd, state, grid, checks,
-                                            opened_name(cell), result.bisections)))
+                                            opened_name(cell), result.bisections, trtol)))
     searched = time.monotonic()
     sim.run_all(kit, searches, workers=workers)
     seconds = {"static": round(searched - started, 1), "search": round(time.monotonic() - searched, 1)}

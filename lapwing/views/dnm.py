@@ -406,6 +406,8 @@ def read_beyond(folder, vdd, summary):
     path = folder / "dnm.json"
     record = read_json(path, BEYOND_KEYS, advice)
     top = finite(record["top_over_vdd"], path, "top_over_vdd")
+    if record.get("trtol") is not None:
+        finite(record["trtol"], path, "trtol")
     if not top > 1:
         raise ReportError(f"{path}: the grid's top is {top:g} VDD, which does not run past VDD")
     snm = finite(record["hold_snm_v"], path, "the hold SNM")
@@ -862,6 +864,15 @@ def spread_lines(part, folder):
     return lines
 
 
+def tolerance(record):
+    """The sentence that names a truncation tolerance other than ngspice's default, if the run set one."""
+    if record.get("trtol") is None:
+        return ""
+    return (f" Its searches run with ngspice's truncation tolerance trtol at {record['trtol']:g}, where the bench "
+            f"keeps the default of 7, since at the default one transient of the SG13G2 run stopped with a time "
+            f"step too small.")
+
+
 def beyond_lines(part, folder):
     beyond = part.beyond
     title = KIT_TITLES.get(part.kit.name, part.kit.name)
@@ -873,7 +884,7 @@ def beyond_lines(part, folder):
         f"{beyond.top:g} VDD, {beyond.top * part.vdd:g} V, with ten amplitudes each and the cell's search of "
         f"{beyond.summary['bisections']} bisections. Every figure of this section comes from the run {run}. The "
         f"specification's rows and the bench keep their grid up to VDD, so this run changes none of the figures "
-        f"above.")
+        f"above.{tolerance(beyond.summary)}")
     body, places = [], []
     for pulse in dnm.SHAPES:
         rows = beyond.tables[pulse.name]

@@ -2,7 +2,8 @@ dnm search: {{ opened_cell }} at Vn pulses, holding Q {{ "low" if state == 0 els
 .include {{ header }}
 .include {{ opened }}
 * the default reltol reads the critical duration about 2% short
-.option gmin=1e-15 reltol=1e-5
+.option gmin=1e-15 reltol=1e-5{% if trtol %} trtol={{ trtol }}{% endif %}
+
 .param vn=0 tn={{ ceiling }} span=1 rectangular=0 triangular=0 exponential=0
 .param edge={{ "{%g*tn}" % edge }}
 
