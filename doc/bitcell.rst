@@ -62,7 +62,7 @@ wire resistance merges each cell's strap into the WL node, with about 280 ohm of
 each access gate on SKY130.
 
 The tiling pitch is the cell's ``boundary`` box, and the bounding boxes below are the ``cell_area``
-figures of the signoff runs at commit dc4309d named under Results. The area figure is the bounding box
+figures of the signoff runs at commit 42c2d26 named under Results. The area figure is the bounding box
 of everything drawn, including the halves of the shared taps, wells and implants that extend past the pitch, so it
 is conservative.
 
@@ -70,7 +70,7 @@ is conservative.
 Kit        Pitch                   Bounding box
 =========  ======================  =============
 SKY130     1.82 um by 4.18 um      12.26 um2
-SG13G2     2.20 um by 3.525 um     12.23 um2
+SG13G2     2.20 um by 3.525 um     12.20 um2
 =========  ======================  =============
 
 On SKY130 the width is set by the two access devices with a diffusion space between them, and on
@@ -123,9 +123,9 @@ PG       0.44/0.175   0.15/0.13
 =======  ===========  ===========
 
 PD is at least twice the kit's smallest width, so a halved PD is still a legal device. Halved, it
-leaves the extracted cell a read SNM of 176.503 mV at sf hot on SKY130 and 140.728 mV at fs hot on
+leaves the extracted cell a read SNM of 176.503 mV at sf hot on SKY130 and 140.721 mV at fs hot on
 SG13G2, above the limits of 100 and 80 mV, in the halved-PD fault runs of ``signoff run`` at commit
-dc4309d. The fault is therefore not caught, as the sizing study foretold on the schematic (184.888 and
+42c2d26. The fault is therefore not caught, as the sizing study foretold on the schematic (184.888 and
 141.281 mV), and it stays in ``signoff/pending``.
 
 The SG13G2 devices
@@ -255,7 +255,7 @@ Results
 -------
 
 All figures below are from ``signoff run`` of both configurations on the Magic-extracted layouts, at
-commit dc4309d, on the cell with its word-line strap, extracted with wire resistance. Both runs end
+commit 42c2d26, on the cell with its word-line strap, extracted with wire resistance. Both runs end
 SIGNOFF OPEN, with DRC, LVS, extraction, ``dnm_checks``, the column's rows and the Q-to-QB short fault
 passing, and only the tile's two rows and the halved-PD fault open.
 
@@ -270,13 +270,12 @@ hold SNM at 0.6 V, every corner             178.7 mV, sf cold    223.3 mV, fs ho
 standby leakage at 0.6 V, every sample      0.307 pA, sample 18  22.2 pA, sample 38   200 pA
 standby leakage at 0.6 V, ff hot            110.1 pA             4655 pA              stretch row
 standby leakage at 0.6 V, fs hot            171.6 pA             1232 pA              stretch row
-cell area (bounding box)                    12.26 um2            12.23 um2            16 um2
+cell area (bounding box)                    12.26 um2            12.20 um2            16 um2
 ==========================================  ===================  ===================  ==============
 
 Against the run at commit 33af0d3, without the strap and with capacitance alone, the read SNM fell
 from 312.4 to 300.9 mV on SKY130 and moved by under 1 mV on SG13G2. The other rows moved by under
-7 mV, and the SG13G2 bounding box grew from 12.20 to 12.23 um2 where the VSS ties' landings reach past
-the bottom edge.
+7 mV, and neither bounding box changed.
 
 Where two limits are given, the first is SKY130's and the second SG13G2's. The SG13G2 figures lie
 within 3 mV of the plan's schematic probes (169 mV read, 320 mV write, 227 mV in retention), and its

@@ -317,7 +317,7 @@ hold against the plan as written.
        cells joined by the strap's resistance, beside a near column, and the binding row
        ``column_far_split`` holds the far split within 10% of the near one from 50 ps on.
      - ``column_far_split`` and ``column_errors`` at every corner in ``signoff run`` of both
-       configurations at commit dc4309d, where the far split falls short of the near one by at most
+       configurations at commit 42c2d26, where the far split falls short of the near one by at most
        0.19% on SKY130 and 0.09% on SG13G2, and the strap tests in ``tests/test_bitcell.py``
        (``doc/periphery.rst``). The row that holds the split at SAE to the sense amplifier's offset waits
        for ``t_wl_sae`` and stands in ``signoff/pending`` with the column's reads.

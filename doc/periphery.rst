@@ -276,7 +276,7 @@ The split's slope against the read current
 extracted cell alone at tt with BL at VDD and WL high for its read current, and sums the bitline
 capacitance of the column's parts, each from its own extracted netlist by a small AC run at the read's
 bias. The current over that capacitance is the slope that the split should start with, and the bench's
-slope between 20 and 50 ps must lie within 30% of it. It reads 0.86 of the model on SKY130 and 0.81 on
+slope between 20 and 50 ps must lie within 30% of it. It reads 0.86 of the model on SKY130 and 0.80 on
 SG13G2, with the tables above giving both figures. The bench reads low because the read current falls
 as the bitline drops and as the selected cell's low node rises, which the model's current at BL = VDD
 leaves out.

@@ -42,7 +42,7 @@ study generates (W/L in um).
 | PU | 0.42/0.30 | 0.15/0.13 |
 | PG | 0.44/0.175 | 0.15/0.13 |
 | pitch | 1.82 um by 4.18 um | 2.20 um by 3.525 um |
-| bounding box | 12.26 um2 | 12.23 um2 |
+| bounding box | 12.26 um2 | 12.20 um2 |
 
 The chosen point is the Pareto member with the least standby leakage among those that clear every limit and
 the area row by 20%. On SKY130 that is trial 305, whose longer devices leak 0.077 pA at 0.6 V, tt, in the
@@ -79,11 +79,9 @@ bounding box clear their limits by 20%. `python3 -m lapwing.sizing choose KIT` a
 committed module's Pareto set and rewrites the module, as it did for both committed modules.
 `make sizing-short` runs a short form of the study (4 candidates, 2 generations) twice under `build/` and fails
 unless both runs write the same modules, and CI runs it. The committed SG13G2 module was written before the
-generator kept Metal1's wide-line space of 0.22 um between storage straps wider than 0.3 um, and before the
-word-line strap. So 107 of its 362 members, the chosen point not among them, are now drawn 10 nm wider than
-the pitch it lists, and every member's bounding box is about 0.03 um2 larger than it lists, where the VSS ties'
-landings reach 10 nm further past the bottom edge. The chosen point keeps its place, 12.23 um2 against the
-12.8 um2 that clears the area limit by 20%. Every area that the SKY130 module lists still holds. `make report-sizing` writes `doc/sizing.rst` from the
+generator kept Metal1's wide-line space of 0.22 um between storage straps wider than 0.3 um, so 107 of its 362
+members, the chosen point not among them, are now drawn 10 nm wider than the areas it lists. The word-line
+strap left every member's pitch and bounding box as the modules list them. `make report-sizing` writes `doc/sizing.rst` from the
 two modules and the last signoff runs.
 
 ## Getting started
