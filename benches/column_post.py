@@ -13,7 +13,7 @@ from lapwing.measure.wrdata import read_vectors  # noqa: E402
 def main():
     time, vectors = read_vectors(run_folder() / "column.txt", vector_names())
     figures = measure(time, vectors, supply())
-    for failure in figures.failures:
+    for failure in figures.write_failures + figures.failures:
         print(f"column_post: {failure}", file=sys.stderr)
     print(f"errors = {figures.errors}")
     print(f"check_failures = {len(figures.failures)}")

@@ -166,8 +166,10 @@ All four columns follow one schedule, with 20 ps edges.
 The post script ``benches/column_post.py`` reads the exported waveforms and prints the figures below,
 the times taken from the waveforms' own 50% crossings. Its checks count a cell that does not hold its
 complement before the write as a failed write, and the checks of a precharge that ends short of 90% of
-VDD, bitlines below that level when the read's word line rises, or a cell that loses its value in the
-precharge or the read as failed checks. A cell is judged after the read's word line has fallen, because
+VDD, bitlines below that level when the read's word line rises, a read whose bitlines split the wrong
+way, or a cell that loses its value in the precharge or the read as failed checks. A failed write counts
+only in ``errors``. Each split is signed, positive where the bitline on the side that holds 0 falls, so a
+read of the wrong value shows as a negative split rather than as a good one. A cell is judged after the read's word line has fallen, because
 the node that holds 0 sits well above ground while the word line is high (0.12 V of 1.2 V at SG13G2 ss
 hot). The exported differences ``v(bl) - v(blb)`` of all four columns stay in the run folder as
 ``column_split.txt``, for the sense amplifier's timing.
@@ -195,8 +197,8 @@ hot). The exported differences ``v(bl) - v(blb)`` of all four columns stay in th
      - PRE_N at 50% to both bitlines within 10% of VDD, the slowest column
      - ``column_precharge``, stretch
    * - ``split_far_20_mv`` and the others
-     - bitline split 20, 50 and 100 ps after the word line at 50% at its driven end, the smaller of the
-       two copies' reads
+     - signed bitline split 20, 50 and 100 ps after the word line at 50% at its driven end, the smaller
+       of the two copies' reads
      - ``column_split_far_20`` and the others, stretch
 
 The bench runs 2.5 ns of transient at a 2 ps print step, which bounds ngspice's time step. In a probe on

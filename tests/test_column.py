@@ -26,7 +26,7 @@ def ramp(moment, start_level, end_level, width=EDGE_NS * NS):
 
 
 def column(value, write_ps=60, precharge_ps=150, split_slope=3.0, end_high=VDD, lost=False, read_bump=0.0,
-           read_flip=False, precharge_top=VDD):
+           read_flip=False, precharge_top=VDD, wrong_read=False):
     """Waveforms of one column that writes value: the storage nodes cross write_ps after the word line's
     50% point, the low bitline returns within 10% of the supply precharge_ps after PRE_N's 50% point, and
     the read pulls one bitline down at split_slope mV a ps after the read word line's 50% point."""
@@ -55,7 +55,7 @@ def column(value, write_ps=60, precharge_ps=150, split_slope=3.0, end_high=VDD, 
         return min(precharge_top, 0.9 * VDD + (time - reach) * 1e9)
 
     read_start = at["read_word_on"] + half_edge
-    read_side = "bl" if value == 0 else "blb"
+    read_side = "bl" if (value == 0) != wrong_read else "blb"
 
     def read_bitline(base):
         def level(time):
@@ -110,7 +110,7 @@ def test_every_exported_vector_is_read():
 
 def test_a_clean_column_has_no_errors_and_the_planted_times():
     figures = measure(TIME, vectors(), VDD)
-    assert figures.errors == 0 and figures.failures == []
+    assert figures.errors == 0 and figures.write_failures == [] and figures.failures == []
     assert figures.write_ns == pytest.approx(0.060, abs=0.002)
     assert figures.precharge_ns == pytest.approx(0.150, abs=0.002)
     assert figures.splits_mv[("far", 20)] == pytest.approx(60, abs=2)
@@ -121,7 +121,8 @@ def test_a_clean_column_has_no_errors_and_the_planted_times():
 def test_a_write_that_ends_just_under_the_held_level_is_an_error():
     weak = measure(TIME, vectors(one_far={"end_high": 0.89 * VDD}), VDD)
     assert weak.errors == 1
-    assert any("one far: write of 1 failed" in failure for failure in weak.failures)
+    assert any("one far: write of 1 failed" in failure for failure in weak.write_failures)
+    assert weak.failures == []
     strong = measure(TIME, vectors(one_far={"end_high": 0.91 * VDD}), VDD)
     assert strong.errors == 0
 
@@ -172,6 +173,16 @@ def test_a_read_that_flips_the_cell_is_a_failure():
     assert any("zero far: the read destroyed the cell" in failure for failure in figures.failures)
 
 
+@pytest.mark.parametrize("wrong", ["one_far", "zero_near"])
+def test_a_read_that_splits_the_wrong_way_is_a_failure_and_a_negative_split(wrong):
+    figures = measure(TIME, vectors(**{wrong: {"wrong_read": True}}), VDD)
+    copy, column = wrong.split("_")
+    assert any(f"{copy} {column}: the bitlines split the wrong way" in failure for failure in figures.failures)
+    assert figures.splits_mv[(column, 50)] == pytest.approx(-150, abs=2)
+    other = "near" if column == "far" else "far"
+    assert figures.splits_mv[(other, 50)] == pytest.approx(150, abs=2)
+
+
 def test_a_missing_vector_fails():
     found = vectors()
     del found["v(qb_zero_far)"]
@@ -219,7 +230,7 @@ def test_post_script_prints_the_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert printed["errors"] == "1"
-    assert printed["check_failures"] == "1"
+    assert printed["check_failures"] == "0"
     assert float(printed["split_near_20_mv"]) == pytest.approx(60, abs=3)
     assert "write of 1 failed" in result.stderr
 

@@ -46,7 +46,10 @@ def vector_names():
 
 @dataclass
 class Figures:
+    """Failed writes in errors and write_failures, every other failed check in failures. A split is signed,
+    positive where the bitline of the node that holds 0 falls."""
     errors: int = 0
+    write_failures: list = field(default_factory=list)
     failures: list = field(default_factory=list)
     write_ns: float = 0.0
     precharge_ns: float = 0.0
@@ -132,7 +135,7 @@ def measure(time, vectors, vdd):
             # start at the complement
             before = at["write_word_on"] - ns * EDGE_NS
             if not held(level("q", before), level("qb", before), 1 - value, vdd):
-                figures.failures.append(f"{where}: does not hold {1 - value} before the write")
+                figures.write_failures.append(f"{where}: does not hold {1 - value} before the write")
                 figures.errors += 1
                 continue
 
@@ -141,7 +144,7 @@ def measure(time, vectors, vdd):
                                           at["write_word_off"])
             after = at["precharge_on"] - ns * EDGE_NS
             if crossed is None or not held(level("q", after), level("qb", after), value, vdd):
-                figures.failures.append(f"{where}: write of {value} failed")
+                figures.write_failures.append(f"{where}: write of {value} failed")
                 figures.errors += 1
                 continue
             write_times.append(crossed - write_word)
@@ -162,12 +165,17 @@ def measure(time, vectors, vdd):
                 if level(node, read_word) < HELD_HIGH * vdd:
                     figures.failures.append(f"{where}: {node} not precharged when the word line rises")
 
-            # read
+            # read, where a cell holding 1 pulls BLB down and one holding 0 pulls BL down
+            def split(moment, column=column, sense=1 if value else -1):
+                return sense * (value_at(time, vectors[f"v(bl_{copy}_{column})"], moment)
+                                - value_at(time, vectors[f"v(blb_{copy}_{column})"], moment))
+
             for delay in SPLIT_DELAYS_PS:
-                moment = read_word + delay * 1e-12
-                split = abs(level("bl", moment) - level("blb", moment))
+                found = split(read_word + delay * 1e-12)
                 key = (column, delay)
-                splits[key] = min(splits.get(key, split), split)
+                splits[key] = min(splits.get(key, found), found)
+            if split(read_word + SPLIT_DELAYS_PS[-1] * 1e-12) <= 0:
+                figures.failures.append(f"{where}: the bitlines split the wrong way in the read")
             # The node that holds 0 sits well above ground while the word line is high, so the cell is
             # judged once the word line has fallen.
             if not held(level("q", at["stop"]), level("qb", at["stop"]), value, vdd):
@@ -177,12 +185,11 @@ def measure(time, vectors, vdd):
             if column == "near":
                 for delay in SPLIT_DELAYS_PS[1:]:
                     moment = read_word + delay * 1e-12
-                    near = abs(level("bl", moment) - level("blb", moment))
-                    far_bl = value_at(time, vectors[f"v(bl_{copy}_far)"], moment)
-                    far_blb = value_at(time, vectors[f"v(blb_{copy}_far)"], moment)
+                    near = split(moment)
                     if near <= 0:
-                        raise MeasureError(f"{where}: no split at {delay} ps to compare the far column with")
-                    short = (near - abs(far_bl - far_blb)) / near * 100
+                        figures.failures.append(f"{where}: no split at {delay} ps to compare the far column with")
+                        continue
+                    short = (near - split(moment, "far")) / near * 100
                     if figures.far_short_pct is None or short > figures.far_short_pct:
                         figures.far_short_pct = short
 
